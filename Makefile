@@ -1,0 +1,52 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+CELLS := bias core error_amp
+GENERATED := bias code_mirror floating_resistor error_amp
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem
+
+.PHONY: all netlists schematics test pytest signoff ratio-table clean
+
+# The whole compensator at tt, R at every code.
+all: netlists
+	signoff sim signoff/begonia.toml sweep --corner tt --out build/sweep | tee build/sweep.log
+
+netlists: $(NETLISTS)
+
+# xschem writes no netlist when HOME has no .xschem folder.
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	mkdir -p build/xschem "$(HOME)/.xschem"
+	$(XSCHEM) $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
+	test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+build/xschem/core.spice: xschem/code_mirror.sch xschem/code_mirror.sym xschem/floating_resistor.sch xschem/floating_resistor.sym
+
+# The leaf schematics are typed out by their scripts. This writes fresh copies
+# into build/gen, which signoff compares with the committed ones.
+schematics:
+	mkdir -p build/gen
+	for cell in $(GENERATED); do python3 xschem/$$cell.py build/gen || exit 1; done
+
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+# Each configuration runs whole. OPEN and PASS exit 0, FAIL and ERROR do not.
+signoff: netlists schematics
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || exit 1; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+# Table of R/Rb at tt, 27 C and 3.3 V for the ratio bench. The sim's own
+# verdict is ignored because its post script reads the table being made.
+ratio-table: netlists
+	-signoff sim signoff/begonia.toml ratio --corner tt --at temp=27 --at vdd=3.3 --out build/ratio-table
+	python3 meas/ratio.py table build/ratio-table/spec/ratio meas/ratio_tt.csv
+
+clean:
+	rm -rf build

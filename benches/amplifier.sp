@@ -1,0 +1,63 @@
+* Begonia-Zero amplifier: loop gain of the compensator as a unity-gain follower
+.param code=1 vcm=2.0
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+.include spice/compensator.spice
+
+* At code 0 node zero has no DC path at all, so every node gets 1 TOhm to
+* ground for the operating point to converge.
+.option rshunt=1e12
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vref refsrc 0 {vcm}
+rref refsrc ref 1k
+
+* COMPENSATOR WITH 2 PF ON COMP AND ZGND GROUNDED
+xdut vdd 0 ref fb comp zgnd c0 c1 c2 c3 compensator
+rzgnd zgnd 0 10
+xload comp 0 cap_cmim w=36.5u l=36.5u m=1
+
+* LOOP BREAK
+* The inductor closes the loop at DC and opens it for AC, where the capacitor
+* drives fb from the test source.
+lbreak comp fb 1e15
+cbreak fb test 1
+vtest test 0 dc 0 ac 1
+
+* CODE PINS
+vc0 c0s 0 {bit0*vdd}
+rc0 c0s c0 1k
+vc1 c1s 0 {bit1*vdd}
+rc1 c1s c1 1k
+vc2 c2s 0 {bit2*vdd}
+rc2 c2s c2 1k
+vc3 c3s 0 {bit3*vdd}
+rc3 c3s c3 1k
+
+.control
+set num_threads=1
+op
+let vrb = v(xdut.xbias.rb)
+let alive = (vrb gt 0.1) and (vrb lt 0.4)
+if alive
+  ac dec 20 0.1 1g
+  let loop = -v(comp) / v(fb)
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  let gain_db = loop_db[0]
+  echo "gain_db = $&gain_db"
+
+  * Phase at the first fall through 0 dB; a loop that starts inverted has no margin.
+  meas ac unity when loop_db=0 fall=1
+  meas ac phase_deg find loop_deg at=unity
+  let start_deg = abs(loop_deg[0])
+  if start_deg lt 5
+    let pm_deg = 180 + phase_deg
+    let ugf_mhz = unity / 1e6
+    echo "pm_deg = $&pm_deg"
+    echo "ugf_mhz = $&ugf_mhz"
+  end
+end
+.endc
+.end

@@ -1,0 +1,40 @@
+* Begonia-Zero offset: voltage across the resistor with terminal b open
+.param code=1 vcm=2.0
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* BIAS, CORE AND THE AMPLIFIER AS THE LOAD OF IBIAS
+xbias vdd 0 iref ibias bias
+xcore vdd 0 iref c0 c1 c2 c3 a b core
+xamp vdd 0 ref ampout ampout ibias error_amp
+vref refsrc 0 {vcm}
+rref refsrc ref 1k
+
+* CODE PINS
+vc0 c0s 0 {bit0*vdd}
+rc0 c0s c0 1k
+vc1 c1s 0 {bit1*vdd}
+rc1 c1s c1 1k
+vc2 c2s 0 {bit2*vdd}
+rc2 c2s c2 1k
+vc3 c3s 0 {bit3*vdd}
+rc3 c3s c3 1k
+
+* TERMINAL A HELD, B OPEN
+va asrc 0 {vcm}
+ra asrc a 100
+
+.control
+set num_threads=1
+op
+let vrb = v(xbias.rb)
+let alive = (vrb gt 0.1) and (vrb lt 0.4)
+if alive
+  let vos_mv = (v(b) - v(a)) * 1000
+  echo "vos_mv = $&vos_mv"
+end
+.endc
+.end

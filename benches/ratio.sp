@@ -1,0 +1,55 @@
+* Begonia-Zero ratio: R from a small differential DC sweep over Rb in the bias
+.param code=1 vcm=2.0
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* BIAS, CORE AND THE AMPLIFIER AS THE LOAD OF IBIAS
+xbias vdd 0 iref ibias bias
+xcore vdd 0 iref c0 c1 c2 c3 a b core
+xamp vdd 0 ref ampout ampout ibias error_amp
+vref refsrc 0 {vcm}
+rref refsrc ref 1k
+
+* CODE PINS
+vc0 c0s 0 {bit0*vdd}
+rc0 c0s c0 1k
+vc1 c1s 0 {bit1*vdd}
+rc1 c1s c1 1k
+vc2 c2s 0 {bit2*vdd}
+rc2 c2s c2 1k
+vc3 c3s 0 {bit3*vdd}
+rc3 c3s c3 1k
+
+* TERMINALS
+va amid 0 {vcm}
+vdiff asrc amid 0
+ra asrc a 100
+vb bsrc 0 {vcm}
+rb bsrc b 100
+
+.control
+set num_threads=1
+op
+let vrb = v(xbias.rb)
+let alive = (vrb gt 0.1) and (vrb lt 0.4)
+if alive
+  let rbias = vrb / abs(@n.xbias.xrb.nr1[ibody])
+  let rb_kohm = rbias / 1000
+  echo "rb_kohm = $&rb_kohm"
+  set rbias = "$&rbias"
+
+  * Both terminal currents are used, so the common-mode current cancels.
+  dc vdiff -0.01 0.01 0.02
+  let vab = v(a) - v(b)
+  let idiff = (i(vb) - i(va)) / 2
+  let r = (vab[1] - vab[0]) / (idiff[1] - idiff[0])
+  let r_kohm = r / 1000
+  let r_over_rb = r / $rbias
+  echo "r_kohm = $&r_kohm"
+  echo "r_over_rb = $&r_over_rb"
+end
+.endc
+.end

@@ -1,0 +1,49 @@
+* Begonia-Zero code sweep: R of the whole compensator at every code
+.param vcm=2.0
+.include spice/compensator.spice
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vref refsrc 0 {vcm}
+rref refsrc ref 1k
+
+* COMPENSATOR AS A FOLLOWER, AC INTO ZGND
+xdut vdd 0 ref comp comp zgnd c0 c1 c2 c3 compensator
+vz zsrc 0 dc 0 ac 1
+rz zsrc zgnd 10
+xload comp 0 cap_cmim w=36.5u l=36.5u m=1
+
+* CODE PINS
+vc0 c0s 0 0
+rc0 c0s c0 1k
+vc1 c1s 0 0
+rc1 c1s c1 1k
+vc2 c2s 0 0
+rc2 c2s c2 1k
+vc3 c3s 0 0
+rc3 c3s c3 1k
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set supply = "$&supply"
+let alive = (v(xdut.xbias.rb) gt 0.1) and (v(xdut.xbias.rb) lt 0.4)
+if alive
+foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit0 = $code - 2 * floor($code / 2)
+  let bit1 = floor($code / 2) - 2 * floor($code / 4)
+  let bit2 = floor($code / 4) - 2 * floor($code / 8)
+  let bit3 = floor($code / 8)
+  alter vc0 dc = bit0 * $supply
+  alter vc1 dc = bit1 * $supply
+  alter vc2 dc = bit2 * $supply
+  alter vc3 dc = bit3 * $supply
+  ac lin 1 20k 20k
+  let r_kohm = real((v(xdut.zero) - v(comp)) / (-i(vz))) / 1000
+  echo "r_kohm_code$code = $&r_kohm"
+  destroy
+end
+end
+.endc
+.end

@@ -1,0 +1,62 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BAND_EDGE = 1e6
+
+
+def load(path):
+    """Columns frequency and |Z|, as wrdata writes them."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 2 or data.shape[0] < 4:
+        raise ValueError(f"{path}: expected two columns of at least 4 rows, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: holds a value that is not finite")
+    frequency, magnitude = data[:, 0], data[:, 1]
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise ValueError(f"{path}: frequency must be positive and increasing")
+    if np.any(magnitude <= 0):
+        raise ValueError(f"{path}: |Z| must be positive")
+    return frequency, magnitude
+
+
+def deviation_db(frequency, magnitude, band_edge=BAND_EDGE):
+    """Worst departure of |Z| from its low-frequency value, up to the band edge."""
+    if frequency[0] > band_edge / 100:
+        raise ValueError(f"the sweep starts at {frequency[0]:.3g} Hz, above a hundredth of the band edge")
+    if frequency[-1] < band_edge:
+        raise ValueError(f"the sweep ends at {frequency[-1]:.3g} Hz, below the band edge")
+    level = 20 * np.log10(magnitude / magnitude[0])
+    inside = frequency <= band_edge
+    edge = np.interp(np.log10(band_edge), np.log10(frequency), level)
+    return float(max(np.max(np.abs(level[inside])), abs(edge)))
+
+
+def fit_pole(frequency, magnitude):
+    """Pole frequency of |Z| = Z0 / sqrt(1 + (f/fp)^2), fitted by least squares on |Z|^-2."""
+    inverse = 1.0 / magnitude**2
+    design = np.column_stack([np.ones_like(frequency), frequency**2])
+    (constant, slope), *_ = np.linalg.lstsq(design, inverse, rcond=None)
+    if constant <= 0 or slope <= 0:
+        return float("inf")
+    return float(np.sqrt(constant / slope))
+
+
+def main():
+    try:
+        frequency, magnitude = load(Path(os.environ["SIGNOFF_DIR"]) / "z.dat")
+        print(f"dev_db = {deviation_db(frequency, magnitude):.4f}")
+        print(f"z0_kohm = {magnitude[0] / 1e3:.4f}")
+        pole = fit_pole(frequency, magnitude)
+        if np.isfinite(pole):
+            print(f"pole_mhz = {pole / 1e6:.4f}")
+        return 0
+    except (KeyError, OSError, ValueError) as error:
+        print(f"zfit.py: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,47 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -500 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -500 -270 0 0 {name=p2 lab=vss}
+C {ipin.sym} -500 -240 0 0 {name=p3 lab=iref}
+C {ipin.sym} -500 -210 0 0 {name=p4 lab=code0}
+C {ipin.sym} -500 -180 0 0 {name=p5 lab=code1}
+C {ipin.sym} -500 -150 0 0 {name=p6 lab=code2}
+C {ipin.sym} -500 -120 0 0 {name=p7 lab=code3}
+C {iopin.sym} -500 -90 0 0 {name=p8 lab=a}
+C {iopin.sym} -500 -60 0 0 {name=p9 lab=b}
+T {CODE MIRROR} -120 -260 0 0 0.4 0.4 {}
+C {code_mirror.sym} 0 0 0 0 {name=xmirror}
+C {lab_pin.sym} 0 -140 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 0 140 0 1 {name=l2 lab=vss}
+C {lab_pin.sym} -120 -60 0 0 {name=l3 lab=iref}
+C {lab_pin.sym} -120 -20 0 0 {name=l4 lab=code0}
+C {lab_pin.sym} -120 0 0 0 {name=l5 lab=code1}
+C {lab_pin.sym} -120 20 0 0 {name=l6 lab=code2}
+C {lab_pin.sym} -120 40 0 0 {name=l7 lab=code3}
+C {lab_pin.sym} 120 -40 0 1 {name=l8 lab=taila}
+C {lab_pin.sym} 120 0 0 1 {name=l9 lab=tailb}
+C {lab_pin.sym} 120 40 0 1 {name=l10 lab=pref}
+T {FLOATING RESISTOR} 480 -260 0 0 0.4 0.4 {}
+C {floating_resistor.sym} 600 0 0 0 {name=xresistor}
+C {lab_pin.sym} 560 -120 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 600 120 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} 560 120 0 0 {name=l13 lab=taila}
+C {lab_pin.sym} 640 120 0 1 {name=l14 lab=tailb}
+C {lab_pin.sym} 640 -120 0 1 {name=l15 lab=pref}
+C {lab_pin.sym} 500 0 0 0 {name=l16 lab=a}
+C {lab_pin.sym} 700 0 0 1 {name=l17 lab=b}
+T {WIRE LOADS} 900 -260 0 0 0.4 0.4 {}
+T {routing between the two blocks} 900 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 920 -100 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 920 -130 0 1 {name=l18 lab=taila}
+C {lab_pin.sym} 920 -70 0 1 {name=l19 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 -100 0 0 {name=C2 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1040 -130 0 1 {name=l20 lab=tailb}
+C {lab_pin.sym} 1040 -70 0 1 {name=l21 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1160 -100 0 0 {name=C3 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 1160 -130 0 1 {name=l22 lab=pref}
+C {lab_pin.sym} 1160 -70 0 1 {name=l23 lab=vss}
