@@ -30,6 +30,12 @@ set num_threads=1
 op
 let alive = (v(xlow.xbias.rb) gt 0.1) and (v(xlow.xbias.rb) lt 0.4) and (v(xhigh.xbias.rb) gt 0.1) and (v(xhigh.xbias.rb) lt 0.4)
 if alive
+  * Lower of the two tail nodes at code 15, the headroom left to the code mirror.
+  let tail_a = v(xhigh.xcore.taila)
+  let tail_b = v(xhigh.xcore.tailb)
+  let tail_v = (tail_a + tail_b - abs(tail_a - tail_b)) / 2
+  echo "tail_v = $&tail_v"
+
   ac lin 1 20k 20k
   let r1_kohm = real((v(xlow.zero) - v(comp1)) / (-i(vz1))) / 1000
   let r15_kohm = real((v(xhigh.zero) - v(comp15)) / (-i(vz15))) / 1000
