@@ -1,6 +1,8 @@
 import re
 from pathlib import Path
 
+import numpy as np
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -20,3 +22,13 @@ def read_figure(path, name):
     if number != number or number in (float("inf"), float("-inf")):
         raise ValueError(f"{path}: '{name} = {value}' is not finite")
     return number
+
+
+def read_columns(path, columns, rows):
+    """Numbers as wrdata writes them, at least the given columns and rows, all finite."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < columns or data.shape[0] < rows:
+        raise ValueError(f"{path}: expected {columns} columns of at least {rows} rows, got {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: holds a value that is not finite")
+    return data

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from meas.runlog import read_figure  # noqa: E402
+from meas.runlog import read_columns, read_figure  # noqa: E402
 
 FREQUENCY = 100e3
 PERIODS = 2
@@ -15,11 +15,7 @@ HARMONICS = 10
 
 def load(path):
     """Columns time, voltage across the resistor and current into it, as wrdata writes them."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] < 3 or data.shape[0] < 16:
-        raise ValueError(f"{path}: expected three columns of at least 16 rows, got {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: holds a value that is not finite")
+    data = read_columns(path, 3, 16)
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise ValueError(f"{path}: time does not increase")

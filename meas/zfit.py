@@ -4,16 +4,15 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from meas.runlog import read_columns  # noqa: E402
+
 BAND_EDGE = 1e6
 
 
 def load(path):
     """Columns frequency and |Z|, as wrdata writes them."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] < 2 or data.shape[0] < 4:
-        raise ValueError(f"{path}: expected two columns of at least 4 rows, got {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: holds a value that is not finite")
+    data = read_columns(path, 2, 4)
     frequency, magnitude = data[:, 0], data[:, 1]
     if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise ValueError(f"{path}: frequency must be positive and increasing")

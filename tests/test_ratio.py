@@ -60,24 +60,24 @@ def test_table_without_its_generator_line_fails(tmp_path):
         ratio.read_table(path)
 
 
-def test_main_against_the_table(tmp_path, monkeypatch, capsys):
+@pytest.fixture
+def code_4_run(tmp_path, monkeypatch):
     path = tmp_path / "t.csv"
     path.write_text(table(full_rows()))
     monkeypatch.setattr(ratio, "TABLE", path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CODE", "4")
-    (tmp_path / "run.log").write_text("r_kohm = 80\nr_over_rb = 2.1\n")
+    return tmp_path / "run.log"
+
+
+def test_main_against_the_table(code_4_run, capsys):
+    code_4_run.write_text("r_kohm = 80\nr_over_rb = 2.1\n")
     assert ratio.main([]) == 0
     assert capsys.readouterr().out.strip() == "dev_pct = 5.0000"
 
 
-def test_main_fails_on_a_run_without_the_figure(tmp_path, monkeypatch):
-    path = tmp_path / "t.csv"
-    path.write_text(table(full_rows()))
-    monkeypatch.setattr(ratio, "TABLE", path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CODE", "4")
-    (tmp_path / "run.log").write_text("r_over_rb = \n")
+def test_main_fails_on_a_run_without_the_figure(code_4_run):
+    code_4_run.write_text("r_over_rb = \n")
     assert ratio.main([]) == 1
 
 
