@@ -1,13 +1,13 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-CELLS := bias core error_amp
-GENERATED := bias code_mirror floating_resistor error_amp
+CELLS := bias core error_amp zero_ref
+GENERATED := bias code_mirror floating_resistor error_amp zero_ref
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem
 
-.PHONY: all netlists schematics test pytest signoff ratio-table clean
+.PHONY: all netlists schematics test pytest signoff ratio-table window crossings clean
 
 # The whole compensator at tt, R at every code.
 all: netlists
@@ -47,6 +47,34 @@ signoff: netlists schematics
 ratio-table: netlists
 	-signoff sim signoff/begonia.toml ratio --corner tt --at temp=27 --at vdd=3.3 --out build/ratio-table
 	python3 meas/ratio.py table build/ratio-table/spec/ratio meas/ratio_tt.csv
+
+# RECORDS
+# Runs too long or too many for CI, written into doc/records/ as tables.
+RECORDS := signoff sim benches/records.toml
+RECORD = python3 meas/records.py build/records/$@.log
+
+# R against the terminals' common mode at codes 1 and 15, on the corners
+# with the least room (ss_hot_fastpassive, ss_cold) and the least linear pairs.
+window: netlists
+	mkdir -p build/records doc/records
+	$(RECORDS) window --corner tt,ss_hot,ss_cold,ss_hot_fastpassive,ff_cold_slowpassive --at code=1,15 \
+	  --out build/records/window -j 4 | tee build/records/$@.log
+	$(RECORD) "Terminal window around zref" "make window" doc/records/window.rst
+
+# The shortest bench of each block at the crossings, each corner at its own
+# temperature and supply.
+CROSSING_BENCHES := startup ratio thd amplifier zref
+crossings: netlists
+	mkdir -p build/records doc/records
+	: > build/records/$@.log
+	for corner in ss_cold:-40:2.7 ff_hot_low:125:2.7 ss_hot_fastpassive:125:2.7 ff_cold_slowpassive:-40:3.6; do \
+	  IFS=: read name temp vdd <<< "$$corner"; \
+	  $(RECORDS) $(CROSSING_BENCHES) --corner $$name --at temp=$$temp --at vdd=$$vdd --at code=1,15 \
+	    --samples 0 --out build/records/crossings_$$name -j 4 | tee -a build/records/$@.log; \
+	  $(RECORDS) compensator --corner $$name --at temp=$$temp --at vdd=$$vdd \
+	    --out build/records/crossings_$${name}_compensator | tee -a build/records/$@.log; \
+	done
+	$(RECORD) "Crossings" "make crossings" doc/records/crossings.rst
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 * Begonia-Zero amplifier: loop gain of the compensator as a unity-gain follower
-.param code=1 vcm=2.0
+.param code=1 ref=0.8 shift=0 top=0
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 .include spice/compensator.spice
@@ -10,18 +10,19 @@
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
-vref refsrc 0 {vcm}
+vref refsrc 0 {ref}
 rref refsrc ref 1k
 
-* COMPENSATOR WITH 2 PF ON COMP AND ZGND GROUNDED
-xdut vdd 0 ref fb comp zgnd c0 c1 c2 c3 compensator
-rzgnd zgnd 0 10
+* COMPENSATOR WITH 2 PF ON COMP
+xdut vdd 0 ref fb comp c0 c1 c2 c3 compensator
 xload comp 0 cap_cmim w=36.5u l=36.5u m=1
 
 * LOOP BREAK
 * The inductor closes the loop at DC and opens it for AC, where the capacitor
-* drives fb from the test source.
-lbreak comp fb 1e15
+* drives fb from the test source. vshift sets comp = ref + shift at DC, or
+* comp = vdd - top when top is given, to reach the ends of the output range.
+lbreak comp fbx 1e15
+vshift fbx fb dc {top > 0 ? vdd - top - ref : shift}
 cbreak fb test 1
 vtest test 0 dc 0 ac 1
 
@@ -39,8 +40,11 @@ rc3 c3s c3 1k
 set num_threads=1
 op
 let vrb = v(xdut.xbias.rb)
-let alive = (vrb gt 0.1) and (vrb lt 0.4)
+let ref_v = v(xdut.iref)
+let alive = (vrb gt 0.1) and (vrb lt 0.4) and (ref_v gt 0.4) and (ref_v lt 1.2)
 if alive
+  let comp_v = v(comp)
+  echo "comp_v = $&comp_v"
   ac dec 20 0.1 1g
   let loop = -v(comp) / v(fb)
   let loop_db = db(loop)

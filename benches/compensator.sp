@@ -1,23 +1,40 @@
-* Begonia-Zero compensator: R at codes 1 and 15 from the AC current into zgnd
-.param vcm=2.0
+* Begonia-Zero compensator: R at codes 1 and 15 from the voltage across the resistor and the current in Cz
+.param ref=0.8 known_w=1u known_l=600u
 .include spice/compensator.spice
 
 * SUPPLY AND REFERENCE
+* The AC signal enters at ref and each follower carries it to comp.
 vdd vdd 0 {vdd}
-vref refsrc 0 {vcm}
+vref refsrc 0 dc {ref} ac 1
 rref refsrc ref 1k
 
-* CODE 1
-xlow vdd 0 ref comp1 comp1 zg1 h1 l1 l1 l1 compensator
-vz1 zs1 0 dc 0 ac 1
-rz1 zs1 zg1 10
+* CODE 1 AND CODE 15, EACH WITH 2 PF ON COMP
+xlow vdd 0 ref comp1 comp1 h1 l1 l1 l1 compensator
 xw1 comp1 0 cap_cmim w=36.5u l=36.5u m=1
-
-* CODE 15
-xhigh vdd 0 ref comp15 comp15 zg15 h1 h1 h1 h1 compensator
-vz15 zs15 0 dc 0 ac 1
-rz15 zs15 zg15 10
+xhigh vdd 0 ref comp15 comp15 h1 h1 h1 h1 compensator
 xw15 comp15 0 cap_cmim w=36.5u l=36.5u m=1
+
+* KNOWN ANSWER
+* The same network with one kit rppd where the core would be, so the bench
+* must read that rppd's own small-signal resistance.
+.subckt known vdd vss ref fb comp
+xbias vdd vss iref ibias izref bias
+xamp vdd vss ref fb comp ibias error_amp
+xzref vdd vss izref zref zref zero_ref
+xsink iref iref vss vss sg13_hv_nmos w=5u l=10u ng=1 m=1
+xr zero zref vss rppd w={known_w} l={known_l} b=0 m=1
+xcz1 zero comp cap_cmim w=57.7u l=57.7u m=1
+xcz2 zero comp cap_cmim w=57.7u l=57.7u m=1
+xcz3 zero comp cap_cmim w=57.7u l=57.7u m=1
+xcz4 zero comp cap_cmim w=57.7u l=57.7u m=1
+.ends known
+xknown vdd 0 ref compk compk known
+xwk compk 0 cap_cmim w=36.5u l=36.5u m=1
+
+* The reference copy of the rppd, biased at the same level by a DC sweep.
+xrcopy rcp rcm 0 rppd w={known_w} l={known_l} b=0 m=1
+vrcp rcp 0 0
+vrcm rcm 0 0
 
 * CODE PINS
 vhigh hs 0 {vdd}
@@ -28,21 +45,60 @@ rlow ls l1 1k
 .control
 set num_threads=1
 op
-let alive = (v(xlow.xbias.rb) gt 0.1) and (v(xlow.xbias.rb) lt 0.4) and (v(xhigh.xbias.rb) gt 0.1) and (v(xhigh.xbias.rb) lt 0.4)
-if alive
-  * Lower of the two tail nodes at code 15, the headroom left to the code mirror.
+let supply = v(vdd)
+let running = 1
+let rb = vector(2)
+let rb[0] = v(xlow.xbias.rb)
+let rb[1] = v(xhigh.xbias.rb)
+let ref_v = vector(2)
+let ref_v[0] = v(xlow.iref)
+let ref_v[1] = v(xhigh.iref)
+let pref_vsg = vector(2)
+let pref_vsg[0] = supply - v(xlow.xcore.pref)
+let pref_vsg[1] = supply - v(xhigh.xcore.pref)
+if (vecmin(rb) lt 0.1) or (vecmax(rb) gt 0.4) or (vecmin(ref_v) lt 0.4) or (vecmax(ref_v) gt 1.2) or (vecmin(pref_vsg) lt 0.45)
+  let running = 0
+end
+if running
+  * Headroom at code 15: the lower tail node, and what the higher terminal leaves to its PMOS source.
   let tail_a = v(xhigh.xcore.taila)
   let tail_b = v(xhigh.xcore.tailb)
   let tail_v = (tail_a + tail_b - abs(tail_a - tail_b)) / 2
+  let top = (v(xhigh.zero) + v(xhigh.zref) + abs(v(xhigh.zero) - v(xhigh.zref))) / 2
+  let source_v = supply - top
+  let zref_v = v(xhigh.zref)
+  let known_zref = v(xknown.zref)
+  let low = known_zref - 0.01
+  let high = known_zref + 0.01
+  set known_zref = "$&known_zref"
+  set low = "$&low"
+  set high = "$&high"
   echo "tail_v = $&tail_v"
+  echo "source_v = $&source_v"
+  echo "zref_v = $&zref_v"
 
+  * Cz current from the 55 mOhm series resistor inside each cap_cmim.
   ac lin 1 20k 20k
-  let r1_kohm = real((v(xlow.zero) - v(comp1)) / (-i(vz1))) / 1000
-  let r15_kohm = real((v(xhigh.zero) - v(comp15)) / (-i(vz15))) / 1000
+  let icz1 = (v(xlow.zero) - v(xlow.xcz1.1) + v(xlow.zero) - v(xlow.xcz2.1) + v(xlow.zero) - v(xlow.xcz3.1) + v(xlow.zero) - v(xlow.xcz4.1)) / 0.055
+  let icz15 = (v(xhigh.zero) - v(xhigh.xcz1.1) + v(xhigh.zero) - v(xhigh.xcz2.1) + v(xhigh.zero) - v(xhigh.xcz3.1) + v(xhigh.zero) - v(xhigh.xcz4.1)) / 0.055
+  let iczk = (v(xknown.zero) - v(xknown.xcz1.1) + v(xknown.zero) - v(xknown.xcz2.1) + v(xknown.zero) - v(xknown.xcz3.1) + v(xknown.zero) - v(xknown.xcz4.1)) / 0.055
+  let r1_kohm = real((v(xlow.zero) - v(xlow.zref)) / (-icz1)) / 1000
+  let r15_kohm = real((v(xhigh.zero) - v(xhigh.zref)) / (-icz15)) / 1000
+  let known_kohm = real((v(xknown.zero) - v(xknown.zref)) / (-iczk)) / 1000
   let span = r1_kohm / r15_kohm
   echo "r1_kohm = $&r1_kohm"
   echo "r15_kohm = $&r15_kohm"
   echo "span = $&span"
+  set known_kohm = "$&known_kohm"
+
+  * The rppd copy at the level of zref, 10 mV either side.
+  alter vrcm dc = $known_zref
+  dc vrcp $low $high 0.02
+  let rcopy_kohm = 0.02 / (i(vrcp)[0] - i(vrcp)[1]) / 1000
+  let known_error_pct = abs($known_kohm / rcopy_kohm - 1) * 100
+  echo "known_kohm = $known_kohm"
+  echo "rcopy_kohm = $&rcopy_kohm"
+  echo "known_error_pct = $&known_error_pct"
 end
 .endc
 .end

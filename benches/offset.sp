@@ -1,16 +1,17 @@
-* Begonia-Zero offset: voltage across the resistor with terminal b open
-.param code=1 vcm=2.0
+* Begonia-Zero offset: voltage across the resistor with terminal a open
+.param code=1 ref=0.8
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
-* BIAS, CORE AND THE AMPLIFIER AS THE LOAD OF IBIAS
-xbias vdd 0 iref ibias bias
+* BIAS, CORE, ZERO_REF AND THE AMPLIFIER AS THE LOAD OF IBIAS
+xbias vdd 0 iref ibias izref bias
 xcore vdd 0 iref c0 c1 c2 c3 a b core
+xzref vdd 0 izref zref zref zero_ref
 xamp vdd 0 ref ampout ampout ibias error_amp
-vref refsrc 0 {vcm}
+vref refsrc 0 {ref}
 rref refsrc ref 1k
 
 * CODE PINS
@@ -23,17 +24,19 @@ rc2 c2s c2 1k
 vc3 c3s 0 {bit3*vdd}
 rc3 c3s c3 1k
 
-* TERMINAL A HELD, B OPEN
-va asrc 0 {vcm}
-ra asrc a 100
+* TERMINAL B HELD AT ZREF, A OPEN AS NODE ZERO IS AT DC
+vb bsrc zref 0
+rb bsrc b 100
 
 .control
 set num_threads=1
 op
 let vrb = v(xbias.rb)
-let alive = (vrb gt 0.1) and (vrb lt 0.4)
+let ref_v = v(iref)
+let pref_vsg = v(vdd) - v(xcore.pref)
+let alive = (vrb gt 0.1) and (vrb lt 0.4) and (ref_v gt 0.4) and (ref_v lt 1.2) and (pref_vsg gt 0.45)
 if alive
-  let vos_mv = (v(b) - v(a)) * 1000
+  let vos_mv = (v(a) - v(b)) * 1000
   echo "vos_mv = $&vos_mv"
 end
 .endc

@@ -1,17 +1,16 @@
 * Begonia-Zero power: supply current of the whole compensator
-.param code=15 vcm=2.0
+.param code=15 ref=0.8
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 .include spice/compensator.spice
 
 * SUPPLY RAMP AND REFERENCE
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vref refsrc 0 {vcm}
+vref refsrc 0 {ref}
 rref refsrc ref 1k
 
 * COMPENSATOR AS A FOLLOWER WITH 2 PF ON COMP
-xdut vdd 0 ref comp comp zgnd c0 c1 c2 c3 compensator
-rzgnd zgnd 0 10
+xdut vdd 0 ref comp comp c0 c1 c2 c3 compensator
 xload comp 0 cap_cmim w=36.5u l=36.5u m=1
 
 * CODE PINS FOLLOW THE SUPPLY
@@ -29,9 +28,12 @@ set num_threads=1
 tran 20n 150u 0 50n uic
 meas tran idd avg i(vdd) from=100u to=150u
 meas tran rb_end find v(xdut.xbias.rb) at=150u
+meas tran ref_end find v(xdut.iref) at=150u
+meas tran pref_end find v(xdut.xcore.pref) at=150u
+let pref_vsg = v(vdd)[length(v(vdd)) - 1] - pref_end
 
-* Printed only with the bias in its running window.
-if (rb_end gt 0.1) and (rb_end lt 0.4)
+* Printed only with the bias and the core's references in their running window.
+if (rb_end gt 0.1) and (rb_end lt 0.4) and (ref_end gt 0.4) and (ref_end lt 1.2) and (pref_vsg gt 0.45)
   let idd_ua = -idd * 1e6
   echo "idd_ua = $&idd_ua"
 end

@@ -1,5 +1,5 @@
-* Begonia-Zero start-up: bias settling after a 10 us supply ramp from 0
-.param code=1 vcm=2.0
+* Begonia-Zero start-up: settling of every bias node after a 10 us supply ramp from 0
+.param code=1 ref=0.8
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 .include spice/compensator.spice
@@ -7,12 +7,11 @@
 * SUPPLY RAMP AND REFERENCE
 * The dc value serves the forced operating point, the ramp serves the transient.
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vref refsrc 0 {vcm}
+vref refsrc 0 {ref}
 rref refsrc ref 1k
 
 * COMPENSATOR AS A FOLLOWER WITH 2 PF ON COMP
-xdut vdd 0 ref comp comp zgnd c0 c1 c2 c3 compensator
-rzgnd zgnd 0 10
+xdut vdd 0 ref comp comp c0 c1 c2 c3 compensator
 xload comp 0 cap_cmim w=36.5u l=36.5u m=1
 
 * CODE PINS FOLLOW THE SUPPLY
@@ -30,31 +29,63 @@ rc3 c3s c3 1k
 
 .control
 set num_threads=1
+save vdd xdut.xbias.rb xdut.iref xdut.xcore.xmirror.vc xdut.xcore.pref xdut.xcore.xresistor.vcas xdut.zref xdut.zero
 op
-let final = v(xdut.xbias.rb)
-let zfinal = v(xdut.zero)
-let alive = (final gt 0.1) and (final lt 0.4)
+let supply = v(vdd)
+let rb_end = v(xdut.xbias.rb)
+let ref_end = v(xdut.iref)
+let pref_end = supply - v(xdut.xcore.pref)
+let alive = (rb_end gt 0.1) and (rb_end lt 0.4) and (ref_end gt 0.4) and (ref_end lt 1.2) and (pref_end gt 0.45)
 if alive
-  set final = "$&final"
-  set zfinal = "$&zfinal"
+  let vc_end = v(xdut.xcore.xmirror.vc)
+  let vcas_end = supply - v(xdut.xcore.xresistor.vcas)
+  let zref_end = v(xdut.zref)
+  let zero_end = v(xdut.zero)
+  foreach node rb_end ref_end pref_end vc_end vcas_end zref_end zero_end
+    let level = $node
+    set $node = "$&level"
+  end
   tran 20n 300u 0 50n uic
-  let error = abs(v(xdut.xbias.rb) / $final - 1)
-  let zerror = abs(v(xdut.zero) / $zfinal - 1)
-  let last = length(error) - 1
 
-  * A bias that never reaches the band prints nothing. Settling before the
-  * end of the ramp is printed as zero.
-  if error[last] lt 0.01
-    meas tran leaves when error=0.01 cross=last
-    let settle_us = (leaves - 10u) * 1e6
-    if settle_us lt 0
-      let settle_us = 0
+  * Error of each bias node against the running state. Gate voltages of the
+  * PMOS references are taken from vdd.
+  let rb = abs(v(xdut.xbias.rb) / $rb_end - 1)
+  let ref = abs(v(xdut.iref) / $ref_end - 1)
+  let vc = abs(v(xdut.xcore.xmirror.vc) / $vc_end - 1)
+  let pref = abs((v(vdd) - v(xdut.xcore.pref)) / $pref_end - 1)
+  let vcas = abs((v(vdd) - v(xdut.xcore.xresistor.vcas)) / $vcas_end - 1)
+  let zref = abs(v(xdut.zref) / $zref_end - 1)
+  let zero = abs(v(xdut.zero) / $zero_end - 1)
+  let last = length(rb) - 1
+
+  * Settling is the last sample outside the 1 % band. A node that never
+  * reaches the band prints nothing, so neither does the bench. Settling
+  * before the end of the ramp is printed as zero.
+  let latest = 0
+  let settled = 1
+  foreach node rb ref vc pref vcas zref
+    let error = $node
+    if error[last] lt 0.01
+      let leaves = vecmax((error gt 0.01) * time)
+      let settle = (leaves - 10u) * 1e6
+      if settle lt 0
+        let settle = 0
+      end
+      echo "settle_$node = $&settle"
+      if settle gt latest
+        let latest = settle
+      end
+    else
+      let settled = 0
+      echo "$node never enters the 1 % band"
     end
+  end
+  if settled
+    let settle_us = latest
     echo "settle_us = $&settle_us"
   end
-  if zerror[last] lt 0.01
-    meas tran zleaves when zerror=0.01 cross=last
-    let zero_settle_us = (zleaves - 10u) * 1e6
+  if zero[last] lt 0.01
+    let zero_settle_us = (vecmax((zero gt 0.01) * time) - 10u) * 1e6
     echo "zero_settle_us = $&zero_settle_us"
   end
 end

@@ -1,16 +1,14 @@
 * Begonia-Zero code sweep: R of the whole compensator at every code
-.param vcm=2.0
+.param ref=0.8
 .include spice/compensator.spice
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
-vref refsrc 0 {vcm}
+vref refsrc 0 dc {ref} ac 1
 rref refsrc ref 1k
 
-* COMPENSATOR AS A FOLLOWER, AC INTO ZGND
-xdut vdd 0 ref comp comp zgnd c0 c1 c2 c3 compensator
-vz zsrc 0 dc 0 ac 1
-rz zsrc zgnd 10
+* COMPENSATOR AS A FOLLOWER, AC AT REF
+xdut vdd 0 ref comp comp c0 c1 c2 c3 compensator
 xload comp 0 cap_cmim w=36.5u l=36.5u m=1
 
 * CODE PINS
@@ -40,7 +38,8 @@ foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vc2 dc = bit2 * $supply
   alter vc3 dc = bit3 * $supply
   ac lin 1 20k 20k
-  let r_kohm = real((v(xdut.zero) - v(comp)) / (-i(vz))) / 1000
+  let icz = (v(xdut.zero) - v(xdut.xcz1.1) + v(xdut.zero) - v(xdut.xcz2.1) + v(xdut.zero) - v(xdut.xcz3.1) + v(xdut.zero) - v(xdut.xcz4.1)) / 0.055
+  let r_kohm = real((v(xdut.zero) - v(xdut.zref)) / (-icz)) / 1000
   echo "r_kohm_code$code = $&r_kohm"
   destroy
 end

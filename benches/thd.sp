@@ -1,16 +1,17 @@
 * Begonia-Zero linearity: THD of the resistor current for a 100 kHz sine
-.param code=1 vcm=2.0 amp_mv=60
+.param code=1 ref=0.8 amp_mv=60
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
-* BIAS, CORE AND THE AMPLIFIER AS THE LOAD OF IBIAS
-xbias vdd 0 iref ibias bias
+* BIAS, CORE, ZERO_REF AND THE AMPLIFIER AS THE LOAD OF IBIAS
+xbias vdd 0 iref ibias izref bias
 xcore vdd 0 iref c0 c1 c2 c3 a b core
+xzref vdd 0 izref zref zref zero_ref
 xamp vdd 0 ref ampout ampout ibias error_amp
-vref refsrc 0 {vcm}
+vref refsrc 0 {ref}
 rref refsrc ref 1k
 
 * CODE PINS
@@ -23,11 +24,10 @@ rc2 c2s c2 1k
 vc3 c3s 0 {bit3*vdd}
 rc3 c3s c3 1k
 
-* TERMINALS THROUGH 100 OHM
-va amid 0 dc {vcm} sin({vcm} {amp_mv*1e-3} 100k)
-vdiff asrc amid 0
+* TERMINALS AROUND ZREF THROUGH 100 OHM
+va asrc zref dc 0 sin(0 {amp_mv*1e-3} 100k)
 ra asrc a 100
-vb bsrc 0 {vcm}
+vb bsrc zref 0
 rb bsrc b 100
 
 .control
@@ -35,16 +35,19 @@ set num_threads=1
 set wr_singlescale
 op
 let vrb = v(xbias.rb)
-let alive = (vrb gt 0.1) and (vrb lt 0.4)
+let ref_v = v(iref)
+let pref_vsg = v(vdd) - v(xcore.pref)
+let alive = (vrb gt 0.1) and (vrb lt 0.4) and (ref_v gt 0.4) and (ref_v lt 1.2) and (pref_vsg gt 0.45)
 if alive
-  dc vdiff -0.01 0.01 0.02
+  dc va -0.01 0.01 0.02
   let vab = v(a) - v(b)
   let idiff = (i(vb) - i(va)) / 2
   let r_kohm = (vab[1] - vab[0]) / (idiff[1] - idiff[0]) / 1000
   echo "r_kohm = $&r_kohm"
 
-  * Three periods settle the tails, the post script takes the last two.
-  tran 10n 50u 0 10n
+  * The run starts from the operating point, so 2 us settle the tails and
+  * the post script takes the last two periods.
+  tran 20n 22u 0 20n
   let vab = v(a) - v(b)
   let iab = (i(vb) - i(va)) / 2
   linearize vab iab

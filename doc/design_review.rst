@@ -4,9 +4,14 @@ Design review
 The plan was read against the specification before any circuit was drawn, by
 readers who had no part in it. They worked concrete cases through the plan by
 reading and arithmetic, and reported only faults that they could show. A
-second reading of the plan added cases 9 to 11. Each fault is listed with its
+second reading of the plan added cases 9 to 11. The first cut was then read as
+a whole, with a few single runs on the schematic at ss_hot_fastpassive and
+ss_cold (cases 12 to 16), and the revised plan that answered it was read once
+more by reading and arithmetic (cases 17 to 21). Each fault is listed with its
 failing case, the fix taken in the plan or the circuit, and the row or run
-that covers it.
+that covers it. Rows are those of signoff/begonia.toml; a run named "make
+window" or "make crossings" is recorded in doc/records/ and is not part of
+CI.
 
 .. list-table::
    :header-rows: 1
@@ -86,9 +91,10 @@ that covers it.
        room for the tails under terminals at 2.0 V.
      - serious
      - Unit current lowered to Iref/10 (near 0.49 uA at tt), which brings
-       2 I0/gm at code 15 under 0.8 V at tt. The crossing is run before the
-       corners count as closed.
-     - crossings run, listed until it is a row
+       2 I0/gm at code 15 under 0.8 V at tt. The crossing is a corner of the
+       configuration (ss_hot_fastpassive), and zref tracks the pair (case 12).
+     - corner ss_hot_fastpassive with rows tail_headroom and
+       source_headroom; make window
    * - 10
      - The PMOS sources were mirrored from a quarter-scale reference, a gain
        of 8, whose own mismatch alone reached 12 mV at 3 sigma.
@@ -104,3 +110,93 @@ that covers it.
        netlist view, and a project row that fails when the tt point moves
        more than 0.2 % from it.
      - row ratio_table
+   * - 12
+     - The resistor sat on the comp side, so its common mode was comp. At
+       ss_hot_fastpassive, 2.7 V and code 15 the loaded DC gain was 69 dB at
+       comp 2.0 V, 46 dB at 1.85 V and 43 dB at 2.3 V, and R15 moved by
+       8.7 % at 1.4 V. Every bench ran at 2.0 V.
+     - serious
+     - Cz moves to the comp side and the resistor runs from zero to zref.
+       zero_ref holds zref at a replica of the pair's VGS at the code-15
+       current density, so the resistor's common mode no longer follows comp.
+     - rows tail_headroom, source_headroom, gain_comp_low, gain_comp_high;
+       make window
+   * - 13
+     - The NMOS-input amplifier could not take a 0.6 V buck reference. As a
+       follower at ss_cold and 2.7 V its gain was 43.5 dB at ref 0.6 V, and at
+       code 0 it fell to 43 dB at comp 2.4 V.
+     - serious
+     - PMOS input pair, ref from 0.6 to 1.2 V, comp from 0.5 V to
+       vdd - 0.5 V.
+     - rows gain_ref_low, gain_ref_high, phase_margin_ref_low,
+       phase_margin_ref_high, gain_comp_low, gain_comp_high
+   * - 14
+     - Offset 9.31 mV at tt, code 15, and THD 1.006 % at ss_cold, code 1 and
+       1.18 % with fast transistors, slow rppd, -40 C and 3.6 V. The PMOS
+       reference array ran at half the tails' current per unit.
+     - serious
+     - Reference at the tails' current per unit, mirror error halved by
+       structure (case 20), THD budget 0.8 % and the crossing as a corner.
+     - rows offset and linearity, corner ff_cold_slowpassive
+   * - 15
+     - The start-up bench and every guard looked at v(rb) alone. At ss_cold,
+       code 1, pref settled 15.2 us and taila 78.5 us after the ramp, and a
+       core that never started still passed start-up, power, gain and phase
+       margin.
+     - serious
+     - The start-up figure is the latest settling of Rb, the core's
+       reference and cascode gates, pref, vcas and zref. Every guard also
+       checks the core's reference and pref.
+     - row startup; the start-up fault
+   * - 16
+     - The resistor carries at most 2 I0 (0.94 uA at code 1), so node zero
+       settles tens of microseconds after power-up, and a fast comp step
+       drives the resistor past its linear range.
+     - moderate
+     - The settling of zero is printed beside the start-up figure and the
+       datasheet states the limit. The model carries the current limit.
+     - startup bench, figure zero_settle_us; step bench; the datasheet and
+       the model are not built yet and stand in signoff/pending
+   * - 17
+     - After the reorder the function bench had no way to read the
+       resistor's current: zref is internal, most of comp's current is the
+       amplifier's, and .probe misses nested instances.
+     - serious
+     - R is read at 20 kHz from v(zero) - v(zref) and the current through
+       the kit's 55 mOhm series resistor inside each cap_cmim of Cz. The same
+       bench reads a kit rppd put in place of the core.
+     - rows function_typical, function and known_answer
+   * - 18
+     - A follower puts comp at ref, so no follower sweep reaches
+       comp = vdd - 0.5 V, and a PMOS pair's input ceiling at 2.7 V rules
+       out the common 2.0 V that every bench used for ref.
+     - serious
+     - A DC level shift in the loop break sets comp = ref + shift. Every
+       bench keeps ref (0.8 V) apart from the resistor's terminals, which
+       sit at zref.
+     - rows gain_comp_low and gain_comp_high
+   * - 19
+     - zero_ref must source or sink the resistor's limit current 2 I0, up
+       to 18 uA with fast rppd, at power-up and on comp steps larger than
+       2 I0 R15. A 10 uA class-A buffer would clip and zref would leave the
+       window.
+     - serious
+     - Class-AB output stage.
+     - rows zref_step, zref_impedance and zref_phase_margin
+   * - 20
+     - At fixed R1, THD falls as 1/I_u^2 and the mirror offset grows as
+       I_u, so no unit current meets both budgets. Width alone would need
+       about 80,000 um2 of NMOS mirror.
+     - serious
+     - The source-to-tail current error is lowered by structure. The
+       attempts are listed in doc/failures.rst.
+     - rows offset and linearity
+   * - 21
+     - Above the zero the amplifier's current flows through R, which limits
+       once gm times the error at fb passes 2 I0 (12.5 mV at code 1). At
+       codes 8 and up, 2 I0 exceeds the amplifier's own tail current.
+     - moderate
+     - 2 I0(code)/gm is stated per code in the datasheet and the model
+       carries the limit. An output-current limit tied to I0 is a later
+       mode.
+     - the datasheet and the model, not built yet (signoff/pending)

@@ -49,8 +49,66 @@ Bias and code mirror
   had a second solution with vc = 0, seen at ss_cold and code 15. The sink is
   now a single device.
 
+Offset and linearity
+--------------------
+
+At a fixed R at code 1, THD falls as 1/I_u^2 while the mirror offset grows as
+I_u, so the unit current alone could not meet both the 6.5 mV offset budget
+and the 0.8 % THD budget. The first cut read 9.31 mV and 1.18 %. We raised
+I_u from iref/4 to iref/3 for THD (THD goes as (v / 2 I0 R)^2 whatever the
+split between Rs and 1/gm) and lowered the mirror error by structure. Every
+NMOS mirror unit is now 10/10 um on its own 200 kOhm rppd, about 0.13 V of
+degeneration at tt, which cuts each unit's current error by about 2.6. The
+code bits switch the unit gates, so the tails lose their cascodes and the
+switches carry no current. The attempts at offset, each |mean| + 3 sigma of
+30 samples at tt, worst of codes 1, 8 and 15:
+
+#. Degenerated, gate-switched units at iref/3: 10.31 mV. The pref units sat
+   at 0.29 V while the tails sat at 0.57 to 1.0 V, which gave a mean of
+   -3.7 mV at code 15.
+#. The cascode gate diode on one unit rppd and the pref cascode at one
+   finger per unit, which lift the pref units to 0.53 V: 6.89 mV.
+#. The pref array doubled to 2 x 2^k units feeding two PMOS reference units,
+   like a source: 5.57 mV. The error had been mainly in the pref array and
+   the single PMOS reference, not in the tails.
+
+THD at 60 mV then reads 0.64 % at worst (ff_cold_slowpassive, code 1). The
+cost is 9,500 um2 of NMOS mirror gate and 19,200 um2 of unit rppd, and the
+core draws 66 uA at tt, code 15, against the 60 uA it was given in the power
+budget. The whole IP stays within its 108 uA.
+
+* **THD sets the headroom.** The higher I_u lifted the code-15 pair drop at
+  ss_hot_fastpassive from 1.457 to 1.686 V. With the terminals at the old
+  common 2.0 V the tails sat at 0.31 V there, which read THD 0.40 % and a
+  ratio deviation of 6.81 %. The terminals now sit at zref, which tracks the
+  pair.
+
+Zero reference
+--------------
+
+* **Output impedance 1116 Ohm at 1 MHz.** A Miller capacitor on each output
+  gate and no nulling resistor gave a loop crossing at 6 MHz. One Miller
+  capacitor on the PMOS output gate with an rppd nulling resistor fixed it.
+* **NMOS output at half its gm.** The floating class-AB pair split its
+  current 0.15 to 0.32 uA because drain-induced barrier lowering in the
+  0.5 um output devices breaks the translinear width ratios. The widths of
+  the two bias diodes were set by simulation instead, for 0.26 to 0.21 uA.
+* **Mirror pole.** A 4/2 um load mirror cost about 12 degrees. 2/1 um
+  restored it.
+* **Nulling resistor too large.** At 300 to 500 squares the loop gain
+  flattened above 0 dB and the margin fell to 18 to 44 degrees. 150 squares
+  is used.
+* **Less margin at code 1.** The lighter load at code 1 leaves about 2 dB
+  more gain near the crossing, so the buffer is sized against code 1.
+* **Output impedance at the slow-passive corners.** With 10.1 uA in the
+  block, zout read 499 Ohm where Iref is lowest. Wider output devices at
+  about 6 uA of quiescent current bring it under 400 Ohm.
+
 Error amplifier
 ---------------
+
+The first two entries belong to the first cut, which had an NMOS input pair.
+The rest belong to the PMOS-input folded cascode that replaced it.
 
 * **Gain at the top of the range.** At 2.7 V and 125 C the gain at an output of
   2.2 V was 62 dB. Wider folding sources (5/1 to 10/1 um) and PMOS cascodes
@@ -58,6 +116,24 @@ Error amplifier
   94 kOhm, raised it to 65.6 dB.
 * **gm too high.** A 24/1 um input pair gave 81 uS. A length of 1.2 um gives
   76 uS.
+* **NMOS input pair against a buck reference.** As a follower at ss_cold and
+  2.7 V the first cut had 43.5 dB of gain at ref 0.6 V, and its output
+  stopped near 2.3 V. The input pair is now PMOS.
+* **gm too low with the PMOS pair.** A tail of 3 x ibias gave 68 uS at tt.
+  Seven tail units (3.5 x ibias) give 75.2 uS.
+* **Avalanche current in the output cascode.** At ff_cold the gain at comp
+  = 3.1 V was 63.0 dB. The NMOS output cascode, with 2.9 V across it, leaked
+  17.5 nA (0.6 % of its current) from drain to bulk, which no cascode
+  suppresses and a 2 um length did not cut. The cascode branch current went
+  from 1.25 to 0.75 x ibias and the cascode to 20/2 um, for 67.0 dB.
+* **Output cascode in triode at the bottom.** With fast passives at 125 C
+  ibias is 3.9 uA, and the gain at comp = 0.5 V was 64.2 dB with 0.21 V
+  across a cascode that needed 0.17 V. NMOS units of 10/2 um and the cascode
+  bias resistor cut from 105 to 85 kOhm gave 75.3 dB.
+* **Mirror pole.** After the avalanche fix the phase margin at code 0 fell to
+  67.6 degrees on ff_cold, from the gate load of the PMOS mirror and the
+  wider cascodes. Mirror units of 5/1 um instead of 10/2 um gave 75.0
+  degrees.
 
 Testbenches
 -----------

@@ -5,16 +5,17 @@ from sheet import Sheet
 
 UNIT = dict(w="2u", l="8u")    # PMOS mirror unit on pbias
 
-sheet = Sheet("bias", [("vdd", "inout"), ("vss", "inout"), ("iref", "out"), ("ibias", "out")],
+sheet = Sheet("bias", [("vdd", "inout"), ("vss", "inout"), ("iref", "out"), ("ibias", "out"), ("izref", "out")],
               note="constant-gm reference, K = 4, Rb = rppd")
 
 # PMOS MIRROR
-sheet.section("PMOS MIRROR", "2u/8u units on pbias (M4 = 10, M3 = 10, iref out = 4, ibias out = 5)")
+sheet.section("PMOS MIRROR", "2u/8u units on pbias (M4 = 10, M3 = 10, iref out = 4, ibias out = 5, izref out = 1)")
 sheet.units("p", "M3", 10, "p3", "pbias", "vdd", **UNIT)
 sheet.units("p", "M4", 10, "p4", "pbias", "vdd", **UNIT)
 sheet.note("M3, M4: 10 units each, 1:1 core mirror; long L for matching with the outputs")
 sheet.units("p", "MO", 4, "po", "pbias", "vdd", **UNIT, note="MO: 4 of 10 units, iref = 0.4 x Iref")
 sheet.units("p", "MB", 5, "pb", "pbias", "vdd", **UNIT, note="MB: 5 of 10 units, ibias = 0.5 x Iref")
+sheet.units("p", "MZ", 1, "pz", "pbias", "vdd", **UNIT, note="MZ: 1 of 10 units, izref = 0.1 x Iref for zero_ref")
 
 # PMOS CASCODES
 sheet.section("PMOS CASCODES")
@@ -23,6 +24,7 @@ sheet.pmos("M4C", "pbias", "pcas", "p4", "20u", "1u", ng=4,
            note="wide-swing diode: pbias is taken at the cascode drain")
 sheet.pmos("MOC", "iref", "pcas", "po", "8u", "1u", ng=2, note="4/10 of the M4C width")
 sheet.pmos("MBC", "ibias", "pcas", "pb", "10u", "1u", ng=2, note="5/10 of the M4C width")
+sheet.pmos("MZC", "izref", "pcas", "pz", "2u", "1u", note="1/10 of the M4C width")
 
 # CASCODE BIAS
 sheet.section("CASCODE BIAS")
@@ -51,6 +53,7 @@ sheet.wire_loads([("nbias", "20f"), ("pbias", "40f"), ("pcas", "20f"), ("ncas", 
                   ("rb", "10f"), ("st", "5f")])
 
 # SYMBOL
-sheet.symbol(160, 120, {"vdd": (0, -80), "vss": (0, 80), "iref": (100, -20), "ibias": (100, 20)})
+sheet.symbol(160, 160, {"vdd": (0, -100), "vss": (0, 100), "iref": (100, -40), "ibias": (100, 0),
+                        "izref": (100, 40)})
 
 sheet.write(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)

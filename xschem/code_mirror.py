@@ -3,50 +3,74 @@ from pathlib import Path
 
 from sheet import Sheet
 
-UNIT = dict(w="5u", l="10u")    # 50 um2 unit, longest L of the model range
-FINGER = 8                      # one 8u/4u cascode finger per unit keeps every cascode at the same density
+UNIT = dict(w="10u", l="10u")                 # 100 um2 unit at the longest L of the model range
+DEGENERATION = dict(w="0.5e-6", l="400e-6")   # about 200 k, 0.13 V at tt under every unit
+FINGER = 8                                    # 8u/4u of cascode per unit
+REFERENCE = 3
 BITS = 4
 
 sheet = Sheet("code_mirror",
               [("vdd", "inout"), ("vss", "inout"), ("iref", "in")]
               + [(f"code{bit}", "in") for bit in range(BITS)]
               + [("taila", "out"), ("tailb", "out"), ("pref", "out")],
-              note="I_u = iref / 4, taila = tailb = 2 x code x I_u, pref = code x I_u")
+              note="I_u = iref / 3, taila = tailb = pref = 2 x code x I_u")
+
+
+def degenerated(kind, prefix, count, drain, gate, source, note=None):
+    sheet.units(kind, prefix, count, drain, gate, source, **UNIT, note=note)
+    sheet.column()
+    for index in range(count):
+        sheet.rppd(f"R{prefix[1:]}_{index}", source, "vss", **DEGENERATION)
+
 
 # REFERENCE
-sheet.section("REFERENCE", "4 units, wide-swing diode taken at the MRC drain (pin iref)")
-sheet.units("n", "MR", 4, "xr", "iref", "vss", **UNIT)
-sheet.nmos("MRC", "iref", "vc", "xr", f"{4 * FINGER}u", "4u", ng=4,
-           note="same finger as the tail cascodes, so xr sits at the tail drain voltage")
+sheet.section("REFERENCE", "3 units, wide-swing diode taken at the MRC drain (pin iref)")
+degenerated("n", "MR", REFERENCE, "xr", "iref", "sr",
+            note="each unit has its own rppd, so its current error is near sigma(VT) / (I_u R)")
+sheet.column()
+sheet.nmos("MRC", "iref", "vc", "xr", f"{REFERENCE * FINGER}u", "4u", ng=REFERENCE,
+           note="same finger as the pref cascode, so xr sits at the xp voltage")
 
 # CASCODE GATE
-sheet.section("CASCODE GATE", "vc: 2 I_u into a 2u/10u diode, about 0.2 to 0.35 V across the units")
-sheet.units("n", "MG", 2, "gd", "iref", "vss", **UNIT,
+sheet.section("CASCODE GATE", "vc: 2 I_u into a 2u/10u diode on a unit rppd")
+degenerated("n", "MG", 2, "gd", "iref", "sg",
             note="MG: no cascode on purpose, a cascode gated by vc would allow a state with vc = 0")
+sheet.column()
 sheet.pmos("MGP", "gd", "gd", "vdd", "4u", "8u")
 sheet.pmos("MGM", "vc", "gd", "vdd", "4u", "8u")
-sheet.nmos("MGB", "vc", "vc", "vss", "2u", "10u",
+sheet.nmos("MGB", "vc", "vc", "sgb", "2u", "10u",
            note="long diode, its Vgs rises with temperature like the unit saturation voltage")
+sheet.rppd("RGB", "sgb", "vss", **DEGENERATION,
+           note="one unit resistor at 2 I_u lifts xr and xp to about 0.55 V, the tail level at zref")
 
 # SWITCHES
-sheet.section("SWITCHES", "bit k drives the cascode gates g_k to vc or to vss")
+sheet.section("SWITCHES", "bit k drives the unit gates g_k to iref or to vss")
 for bit in range(BITS):
     if bit:
         sheet.column()
     sheet.pmos(f"MIP{bit}", f"cb{bit}", f"code{bit}", "vdd", "1u", "0.4u")
     sheet.nmos(f"MIN{bit}", f"cb{bit}", f"code{bit}", "vss", "0.5u", "0.45u")
-    sheet.nmos(f"MSW{bit}", "vc", f"code{bit}", f"g{bit}", "1u", "0.45u")
+    sheet.nmos(f"MSW{bit}", "iref", f"code{bit}", f"g{bit}", "1u", "0.45u")
     sheet.nmos(f"MSZ{bit}", f"g{bit}", f"cb{bit}", "vss", "0.5u", "0.45u")
-sheet.note("static switches, minimum size, no current once settled")
+sheet.note("static switches on the gates carry no current, so they take no headroom from the tails")
 
 # TAIL ARRAYS
-for name, output, weight in [("A", "taila", 2), ("B", "tailb", 2), ("P", "pref", 1)]:
-    sheet.section(output.upper(), f"bit k has {weight} x 2^k units")
+for name, output in [("A", "taila"), ("B", "tailb")]:
+    sheet.section(output.upper(), "bit k has 2 x 2^k degenerated units, drains straight on the tail")
     for bit in range(BITS):
-        units = weight << bit
-        node = f"x{name.lower()}{bit}"
-        sheet.units("n", f"M{name}{bit}", units, node, "iref", "vss", **UNIT)
-        sheet.nmos(f"M{name}C{bit}", output, f"g{bit}", node, f"{units * FINGER}u", "4u", ng=units)
+        if bit:
+            sheet.column()
+        degenerated("n", f"M{name}{bit}", 2 << bit, output, f"g{bit}", f"s{name.lower()}{bit}")
+
+# PREF ARRAY
+sheet.section("PREF", "bit k has 2 x 2^k degenerated units under one cascode, the same as a tail")
+for bit in range(BITS):
+    if bit:
+        sheet.column()
+    degenerated("n", f"MP{bit}", 2 << bit, "xp", f"g{bit}", f"sp{bit}")
+sheet.column()
+sheet.nmos("MPC", "pref", "vc", "xp", f"{30 * FINGER}u", "4u", ng=30,
+           note="one finger per unit at code 15, keeps the units near the tail drain voltage instead of pref")
 
 sheet.wire_loads([("iref", "20f"), ("vc", "20f"), ("g0", "10f"), ("g1", "10f"), ("g2", "15f"), ("g3", "20f"),
                   ("taila", "10f"), ("tailb", "10f"), ("pref", "10f")])

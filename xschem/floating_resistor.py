@@ -3,7 +3,7 @@ from pathlib import Path
 
 from sheet import Sheet
 
-PAIR = dict(w="6.5u", l="7u")
+PAIR = dict(w="4.5u", l="7.5u")
 DEGENERATION = dict(w="1e-6", l="35e-6")
 UNIT = dict(w="78u", l="6.5u", ng=6)
 CASCODE = dict(w="100u", l="1u", ng=10)
@@ -15,7 +15,7 @@ sheet = Sheet("floating_resistor", [(name, "inout") for name in PORTS])
 # PAIRS
 sheet.section("PAIRS")
 sheet.nmos("MA1", "a", "a", "sa1", **PAIR,
-           note="6.5u/7u (45 um2) keeps the pair offset near 1 mV, W/L with Rs sets R at code 1")
+           note="4.5u/7.5u with Rs sets R at code 1 for I_u = iref / 3, 34 um2 keeps the pair offset near 1.2 mV")
 sheet.nmos("MA2", "b", "b", "sa2", **PAIR, note="same as MA1, pair A on b")
 sheet.nmos("MB1", "a", "a", "sb1", **PAIR, note="same as MA1, pair B on a")
 sheet.nmos("MB2", "b", "b", "sb2", **PAIR, note="same as MA1, pair B on b")
@@ -28,10 +28,13 @@ sheet.rppd("RB2", "sb2", "tailb", **DEGENERATION, note="same as RA1")
 
 # REFERENCE AND SOURCES
 sheet.section("REFERENCE AND SOURCES")
-sheet.pmos("MPR", "xr", "pref", "vdd", **UNIT,
+sheet.pmos("MPR1", "xr", "pref", "vdd", **UNIT,
            note="unit 78u/6.5u (507 um2), its match to the tail currents sets most of the offset")
-sheet.pmos("MCR", "pref", "vcas", "xr", **CASCODE,
-           note="reference cascode holds the unit at the same VSD as the sources")
+sheet.pmos("MPR2", "xr", "pref", "vdd", **UNIT,
+           note="two units at 2 I0 like a source, so the reference error falls by sqrt(2)")
+sheet.pmos("MCR1", "pref", "vcas", "xr", **CASCODE,
+           note="reference cascodes hold the units at the same VSD as the sources")
+sheet.pmos("MCR2", "pref", "vcas", "xr", **CASCODE, note="same as MCR1")
 sheet.column()
 sheet.pmos("MPA1", "xa", "pref", "vdd", **UNIT, note="unit, two per source for 2 I0")
 sheet.pmos("MPA2", "xa", "pref", "vdd", **UNIT, note="unit")

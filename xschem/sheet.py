@@ -115,11 +115,12 @@ class Mos(Item):
 
 
 class Resistor(Item):
-    def __init__(self, name, plus, minus, w, l, b, note):
+    def __init__(self, name, plus, minus, w, l, b, note, model="rppd"):
         self.name = name
         self.nets = plus, minus
         self.size = w, l, b
         self.note = note
+        self.model = model
 
     def right_room(self):
         w, l, _ = self.size
@@ -137,8 +138,8 @@ class Resistor(Item):
         w, l, b = self.size
         pin = x + gate_room + 20
         center = y + 50
-        out.component("sg13g2_pr/rppd.sym", pin, center,
-                      f"name={self.name} w={w} l={l} model=rppd body=vss spiceprefix=X b={b} m=1")
+        out.component(f"sg13g2_pr/{self.model}.sym", pin, center,
+                      f"name={self.name} w={w} l={l} model={self.model} body=vss spiceprefix=X b={b} m=1")
         out.label(pin, center - 30, plus)
         out.label(pin, center + 30, minus)
         if self.note:
@@ -252,6 +253,9 @@ class Sheet:
 
     def rppd(self, name, plus, minus, w, l, b=0, note=None):
         self.add(Resistor(name, plus, minus, w, l, b, note))
+
+    def rhigh(self, name, plus, minus, w, l, b=0, note=None):
+        self.add(Resistor(name, plus, minus, w, l, b, note, model="rhigh"))
 
     def note(self, text):
         self.add(Note(text))

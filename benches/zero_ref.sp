@@ -1,0 +1,96 @@
+* Begonia-Zero zero_ref: level, output impedance and loop margin of the zref buffer on the resistor
+.param code=15 comp_v=1.0 ref=0.8
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* BIAS, CORE, ZERO_REF AND THE AMPLIFIER AS THE LOAD OF IBIAS
+xbias vdd 0 iref ibias izref bias
+xamp vdd 0 ref ampout ampout ibias error_amp
+vref refsrc 0 {ref}
+rref refsrc ref 1k
+xcore vdd 0 iref c0 c1 c2 c3 zero zref core
+xzref vdd 0 izref zref sense zero_ref
+
+* CZ TO COMP
+* comp is the amplifier output with 2 pF, driven here from a DC level through 1 kOhm.
+xcz1 zero comp cap_cmim w=57.7u l=57.7u m=1
+xcz2 zero comp cap_cmim w=57.7u l=57.7u m=1
+xcz3 zero comp cap_cmim w=57.7u l=57.7u m=1
+xcz4 zero comp cap_cmim w=57.7u l=57.7u m=1
+xload comp 0 cap_cmim w=36.5u l=36.5u m=1
+vcomp compsrc 0 {comp_v}
+rcomp compsrc comp 1k
+
+* LOOP BREAK
+* The inductor closes the loop at DC and opens it for AC, where the capacitor
+* drives sense from the test source. Both are altered to close the loop for
+* the output impedance run.
+lbreak zref sense 1e15
+cbreak sense test 1
+vtest test 0 dc 0 ac 1
+
+* CURRENT INJECTION INTO ZREF
+vinj injsrc 0 dc 0 ac 0
+rinj injsrc zref 1e9
+
+* CODE PINS
+vc0 c0s 0 {bit0*vdd}
+rc0 c0s c0 1k
+vc1 c1s 0 {bit1*vdd}
+rc1 c1s c1 1k
+vc2 c2s 0 {bit2*vdd}
+rc2 c2s c2 1k
+vc3 c3s 0 {bit3*vdd}
+rc3 c3s c3 1k
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+let vrb = v(xbias.rb)
+let running = (vrb gt 0.1) and (vrb lt 0.4)
+if (v(iref) lt 0.4) or (v(iref) gt 1.2) or (supply - v(xcore.pref) lt 0.45)
+  let running = 0
+end
+if running
+  let zref_v = v(zref)
+  let tail_a = v(xcore.taila)
+  let tail_b = v(xcore.tailb)
+  let tail_v = (tail_a + tail_b - abs(tail_a - tail_b)) / 2
+  let top = (v(zero) + v(zref) + abs(v(zero) - v(zref))) / 2
+  let source_v = supply - top
+  echo "zref_v = $&zref_v"
+  echo "tail_v = $&tail_v"
+  echo "source_v = $&source_v"
+
+  * Loop opened between zref and sense, with the resistor and Cz as the load.
+  ac dec 20 10 1g
+  let loop = -v(zref) / v(sense)
+  let loop_db = db(loop)
+  let loop_deg = 180 / pi * cph(loop)
+  let gain_db = loop_db[0]
+  echo "gain_db = $&gain_db"
+  meas ac unity when loop_db=0 fall=1
+  meas ac phase_deg find loop_deg at=unity
+  let start_deg = abs(loop_deg[0])
+  if start_deg lt 5
+    let pm_deg = 180 + phase_deg
+    let ugf_mhz = unity / 1e6
+    echo "pm_deg = $&pm_deg"
+    echo "ugf_mhz = $&ugf_mhz"
+  end
+
+  * Closed loop, 1 nA injected into zref through 1 GOhm.
+  alter lbreak = 1e-9
+  alter cbreak = 1e-18
+  alter vtest ac = 0
+  alter vinj ac = 1
+  ac lin 1 1meg 1meg
+  let zout_ohm = abs(v(zref) / (-i(vinj)))
+  echo "zout_ohm = $&zout_ohm"
+end
+.endc
+.end
