@@ -62,17 +62,18 @@ window: netlists
 	$(RECORD) "Terminal window around zref" "make window" doc/records/window.rst
 
 # The shortest bench of each block at the crossings, each corner at its own
-# temperature and supply.
+# temperature and supply. A missed row is recorded like any other figure, so
+# a miss does not stop the loop.
 CROSSING_BENCHES := startup ratio thd amplifier zref
 crossings: netlists
 	mkdir -p build/records doc/records
 	: > build/records/$@.log
 	for corner in ss_cold:-40:2.7 ff_hot_low:125:2.7 ss_hot_fastpassive:125:2.7 ff_cold_slowpassive:-40:3.6; do \
 	  IFS=: read name temp vdd <<< "$$corner"; \
-	  $(RECORDS) $(CROSSING_BENCHES) --corner $$name --at temp=$$temp --at vdd=$$vdd --at code=1,15 \
-	    --samples 0 --out build/records/crossings_$$name -j 4 | tee -a build/records/$@.log; \
-	  $(RECORDS) compensator --corner $$name --at temp=$$temp --at vdd=$$vdd \
-	    --out build/records/crossings_$${name}_compensator | tee -a build/records/$@.log; \
+	  { $(RECORDS) $(CROSSING_BENCHES) --corner $$name --at temp=$$temp --at vdd=$$vdd --at code=1,15 \
+	    --samples 0 --out build/records/crossings_$$name -j 4 || true; } | tee -a build/records/$@.log; \
+	  { $(RECORDS) compensator --corner $$name --at temp=$$temp --at vdd=$$vdd \
+	    --out build/records/crossings_$${name}_compensator || true; } | tee -a build/records/$@.log; \
 	done
 	$(RECORD) "Crossings" "make crossings" doc/records/crossings.rst
 

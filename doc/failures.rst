@@ -45,6 +45,12 @@ Bias and code mirror
   went into triode at 125 C and 2.7 V, and Iref moved 1.8 % over supply.
   24/0.5 um for the NMOS cascodes and 1.5/8 um for the PMOS cascode diode
   fixed it (0.28 % over 2.7 to 3.6 V).
+* **Start-up at code 15.** At code 15 the reference node carries the gates of
+  all 95 mirror units, and at ss_cold it settles 11.6 us after the ramp,
+  against 7.5 us at code 1 and the plan's 8 us budget. A source follower
+  driving the unit gates from the reference diode was tried and oscillated,
+  because the diode node and the gate line form two poles of similar size
+  in one loop. The follower was removed, and the case is listed as open.
 * **Dead cascode bias.** A cascoded sink under the code mirror's cascode gate
   had a second solution with vc = 0, seen at ss_cold and code 15. The sink is
   now a single device.
@@ -61,7 +67,7 @@ NMOS mirror unit is now 10/10 um on its own 200 kOhm rppd, about 0.13 V of
 degeneration at tt, which cuts each unit's current error by about 2.6. The
 code bits switch the unit gates, so the tails lose their cascodes and the
 switches carry no current. The attempts at offset, each |mean| + 3 sigma of
-30 samples at tt, worst of codes 1, 8 and 15:
+30 samples at tt, worst of codes 1, 8 and 15, with the terminals at 2.0 V:
 
 #. Degenerated, gate-switched units at iref/3: 10.31 mV. The pref units sat
    at 0.29 V while the tails sat at 0.57 to 1.0 V, which gave a mean of
@@ -72,8 +78,9 @@ switches carry no current. The attempts at offset, each |mean| + 3 sigma of
    like a source: 5.57 mV. The error had been mainly in the pref array and
    the single PMOS reference, not in the tails.
 
-THD at 60 mV then reads 0.64 % at worst (ff_cold_slowpassive, code 1). The
-cost is 9,500 um2 of NMOS mirror gate and 19,200 um2 of unit rppd, and the
+With the terminals at zref and the rhigh floor of zero_ref, the sign-off run
+reads 6.13 mV at code 15 and THD at 60 mV 0.64 % at worst (ff_cold_slowpassive,
+code 1). The cost is 9,500 um2 of NMOS mirror gate and 19,200 um2 of unit rppd, and the
 core draws 66 uA at tt, code 15, against the 60 uA it was given in the power
 budget. The whole IP stays within its 108 uA.
 
@@ -86,6 +93,16 @@ budget. The whole IP stays within its 108 uA.
 Zero reference
 --------------
 
+* **Tail floor that followed Iref Rb.** zref first stood on a floor of rppd
+  carrying the replica current, so the tail node moved with Iref Rb, from
+  0.27 V cold to 0.58 V at ss_hot_fastpassive. No single size held the
+  tails at 0.3 V on the cold corners while leaving the PMOS sources room at
+  2.7 V and 125 C. At a floor that gave 0.33 V cold, THD at
+  ss_hot_fastpassive and code 15 read 2.58 %. Widening the PMOS cascode bias
+  diode gave the sources room but pushed their units into triode and the
+  offset to 8.5 to 9.6 mV. A floor of rhigh, whose negative TC offsets the
+  hot rise of the replica current, holds the tail node at 0.40 to 0.51 V
+  on every corner, with THD at most 0.64 % and offset 6.1 mV.
 * **Output impedance 1116 Ohm at 1 MHz.** A Miller capacitor on each output
   gate and no nulling resistor gave a loop crossing at 6 MHz. One Miller
   capacitor on the PMOS output gate with an rppd nulling resistor fixed it.
@@ -142,6 +159,10 @@ Testbenches
   0.1 Hz, which loaded the amplifier's output and put +21 degrees on the loop
   at the lowest frequency, so no margin was printed. The inductor is now
   1e15 H.
+* **meas on a vector made by let.** In the start-up bench, a meas with
+  cross=last on an error vector computed in the control block returned
+  garbage after its first use. The settling time is now the time of the
+  last sample outside the band, taken with vector operations.
 * **No operating point at code 0.** With the resistor open, node zero has no
   DC path and the operating point fell back to a transient one with comp at
   the rail. The amplifier bench gives every node 1 TOhm to ground.

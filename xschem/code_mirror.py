@@ -26,7 +26,7 @@ def degenerated(kind, prefix, count, drain, gate, source, note=None):
 # REFERENCE
 sheet.section("REFERENCE", "3 units, wide-swing diode taken at the MRC drain (pin iref)")
 degenerated("n", "MR", REFERENCE, "xr", "iref", "sr",
-            note="each unit has its own rppd, so its current error is near sigma(VT) / (I_u R)")
+            note="one unit rppd per device on the group source, so the group error is near sigma(VT) / (I R)")
 sheet.column()
 sheet.nmos("MRC", "iref", "vc", "xr", f"{REFERENCE * FINGER}u", "4u", ng=REFERENCE,
            note="same finger as the pref cascode, so xr sits at the xp voltage")

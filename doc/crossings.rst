@@ -1,0 +1,85 @@
+Crossings and terminal window
+=============================
+
+The corners of the sign-off configuration pair slow transistors with slow
+passives and fast with fast, plus two crossings that once broke a row
+(ss_hot_fastpassive and ff_cold_slowpassive). Before the corners count as
+closed we also run the shortest bench of each block once at the other
+crossings that the specification's ranges allow, and we sweep the resistor's
+terminal common mode around zref. Both runs are too long for CI. They are
+make targets, and their output is kept in doc/records/ as generated tables.
+Every figure there is from the schematic netlists.
+
+Crossings
+---------
+
+``make crossings`` runs the benches startup, ratio, thd, amplifier, zref and
+compensator at codes 1 and 15 at four crossings, each at its own temperature
+and supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors
+     - passives
+     - temperature
+     - supply
+   * - ss_cold
+     - slow
+     - slow
+     - -40 C
+     - 2.7 V
+   * - ff_hot_low
+     - fast
+     - typical
+     - 125 C
+     - 2.7 V
+   * - ss_hot_fastpassive
+     - slow
+     - fast
+     - 125 C
+     - 2.7 V
+   * - ff_cold_slowpassive
+     - fast
+     - slow
+     - -40 C
+     - 3.6 V
+
+What we found, from the run recorded in doc/records/crossings.rst:
+
+* Every block works at every crossing, and every row of the configuration
+  holds there except function_typical, whose limit applies at tt alone
+  (R at code 1 reads 141 to 175 kOhm at the crossings, 158 kOhm at tt).
+* THD at 60 mV is worst with fast transistors, slow rppd and -40 C
+  (0.638 % at code 1), as the constant-gm bias predicts. The same crossing
+  is a corner of the configuration.
+* The start-up settles within 7.5 us at code 1. At code 15 it takes up to
+  11.6 us at ss_cold, because the reference node then drives the gates of
+  all 95 mirror units from iref alone. That meets the specification's 20 us,
+  and the project row startup_code15 holds it there, but it misses the
+  plan's 8 us budget. The case stands in signoff/pending.
+* The amplifier keeps 67 dB or more over ref from 0.6 to 1.2 V and over comp
+  from 0.5 V to vdd - 0.5 V, and 83 degrees or more of phase margin.
+* zref keeps the lower tail node at 0.45 to 0.48 V at code 15 at every
+  crossing, and at least 0.50 V across the PMOS sources at 2.7 V.
+
+.. include:: records/crossings.rst
+
+Terminal window
+---------------
+
+``make window`` sweeps the terminals' common mode from 0.6 V below to 0.6 V
+above zref, in 50 mV steps, with a 20 mV differential step at each point. The
+window is the span around zref over which R stays within 1 % of its value at
+zref, and the margins below are the distances from zref to its edges. A
+margin of 600 mV reaches the end of the sweep.
+
+* At code 15 with slow transistors, fast rppd, 125 C and 2.7 V the window is
+  only 100 mV below and 50 mV above zref. This is the crossing with the
+  least room, where the pair drop at code 15 is largest. The ratio, THD,
+  offset and headroom rows all hold there with zref where it sits.
+* At code 1 the margins are 250 mV or more on every corner.
+* The datasheet states the terminal common-mode range from this record.
+
+.. include:: records/window.rst
