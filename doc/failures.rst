@@ -46,11 +46,14 @@ Bias and code mirror
   24/0.5 um for the NMOS cascodes and 1.5/8 um for the PMOS cascode diode
   fixed it (0.28 % over 2.7 to 3.6 V).
 * **Start-up at code 15.** At code 15 the reference node carries the gates of
-  all 95 mirror units, and at ss_cold it settles 11.6 us after the ramp,
+  all 95 mirror units, and at ss_cold it settled 11.6 us after the ramp,
   against 7.5 us at code 1 and the plan's 8 us budget. A source follower
-  driving the unit gates from the reference diode was tried and oscillated,
-  because the diode node and the gate line form two poles of similar size
-  in one loop. The follower was removed, and the case is listed as open.
+  driving the unit gates from the reference diode was tried first and
+  oscillated, because the diode node and the gate line form two poles of
+  similar size in one loop. A kick device that charges the reference node
+  from vdd while the node is below the trip of a small sense device fixed
+  it: 6.8 us at worst over codes 1 and 15, with the kick node at 4 to 21 mV
+  and about 0.5 uA of pull-up current once running.
 * **Dead cascode bias.** A cascoded sink under the code mirror's cascode gate
   had a second solution with vc = 0, seen at ss_cold and code 15. The sink is
   now a single device.

@@ -43,6 +43,13 @@ sheet.nmos("MGB", "vc", "vc", "sgb", "2u", "10u",
 sheet.rppd("RGB", "sgb", "vss", **DEGENERATION,
            note="one unit resistor at 2 I_u lifts xr and xp to about 0.55 V, the tail level at zref")
 
+# START-UP
+sheet.section("START-UP", "kick is high only while iref is below the trip of MKS")
+sheet.pmos("MKP", "kick", "vss", "vdd", "0.5u", "80u", note="weak pull-up, about 0.5 uA while running")
+sheet.nmos("MKS", "kick", "iref", "vss", "4u", "1u", note="trips below the running iref at every corner")
+sheet.nmos("MKI", "vdd", "kick", "iref", "2u", "1u",
+           note="charges the 95 mirror gates on iref, which iref alone takes 11.6 us to do at ss_cold")
+
 # SWITCHES
 sheet.section("SWITCHES", "bit k drives the unit gates g_k to iref or to vss")
 for bit in range(BITS):
