@@ -91,8 +91,9 @@ CI.
        room for the tails under terminals at 2.0 V.
      - serious
      - Unit current lowered to Iref/10 (near 0.49 uA at tt), which brings
-       2 I0/gm at code 15 under 0.8 V at tt. The crossing is a corner of the
-       configuration (ss_hot_fastpassive), and zref tracks the pair (case 12).
+       2 I0/gm at code 15 under 0.8 V at tt. It was later raised to iref/3
+       for THD (case 20), so zref now tracks the pair (case 12), and the
+       crossing is a corner of the configuration (ss_hot_fastpassive).
      - corner ss_hot_fastpassive with rows tail_headroom and
        source_headroom; make window
    * - 10

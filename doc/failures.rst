@@ -81,9 +81,12 @@ switches carry no current. The attempts at offset, each |mean| + 3 sigma of
    like a source: 5.57 mV. The error had been mainly in the pref array and
    the single PMOS reference, not in the tails.
 
-With the terminals at zref and the rhigh floor of zero_ref, the sign-off run
-reads 6.13 mV at code 15 and THD at 60 mV 0.64 % at worst (ff_cold_slowpassive,
-code 1). The cost is 9,500 um2 of NMOS mirror gate and 19,200 um2 of unit rppd, and the
+With the terminals at zref the offset read 7.47 mV on the first floor of
+zero_ref and 6.13 mV on the rhigh floor. The start-up kick devices added to
+the mirror later changed the seeded draw, and the sign-off run now reads
+6.63 mV at code 15, of which 0.58 mV is the nominal offset. That meets the
+specification's 8 mV but not the 6.5 mV budget, which stays open. THD at
+60 mV reads 0.64 % at worst (ff_cold_slowpassive, code 1). The cost is 9,500 um2 of NMOS mirror gate and 19,200 um2 of unit rppd, and the
 core draws 66 uA at tt, code 15, against the 60 uA it was given in the power
 budget. The whole IP stays within its 108 uA.
 

@@ -7,7 +7,7 @@ from sheet import ROW, Item, Sheet, label_width, note_width, snap
 PAIR_W = 4.5            # um, pair device width
 PAIR_L = 7.5            # um, pair device length
 SOURCE_L = 35           # um, pair degeneration, rppd 1 um wide
-CODE_UNITS = 20         # I0 per pair device at code 15 (15 I_u, I_u = iref / 3), in units of Iref / 10
+CODE_UNITS = 20         # I0 per pair device at code 15 (15 iref / 3), in bias units of Iref / 10
 
 # REPLICA
 SCALE = 5               # replica is 1/SCALE of a pair device at 1/SCALE of its current
@@ -61,7 +61,7 @@ sheet = Sheet("zero_ref", [("vdd", "inout"), ("vss", "inout"), ("ibias", "in"), 
               note="zref = tail floor + VGS + I0 Rs of a pair device at code 15, buffered class AB")
 
 # MIRRORS
-sheet.section("MIRRORS", "2u/8u units at I_u, izref = I_u")
+sheet.section("MIRRORS", "2u/8u units at the bias unit Iref / 10, izref is one unit")
 sheet.units("n", "MNR", 1, "ibias", "ibias", "vss", **NMOS_UNIT, note="MNR: izref diode, long L for matching")
 sheet.units("n", "MNP", 1, "pmirror", "ibias", "vss", **NMOS_UNIT, note="MNP: feeds the PMOS diode")
 sheet.units("p", "MPP", 1, "pmirror", "pmirror", "vdd", **PMOS_UNIT, note="MPP: PMOS diode, same unit as the bias")
@@ -69,7 +69,7 @@ sheet.units("p", "MPP", 1, "pmirror", "pmirror", "vdd", **PMOS_UNIT, note="MPP: 
 # REPLICA
 sheet.section("REPLICA", f"one pair device at 1/{SCALE} width and current, on an rhigh floor")
 sheet.units("p", "MPR", REPLICA_UNITS, "target", "pmirror", "vdd", **PMOS_UNIT,
-            note=f"MPR: {REPLICA_UNITS} units, 15 I_u / {SCALE}")
+            note=f"MPR: {REPLICA_UNITS} units, the code-15 I0 / {SCALE}")
 sheet.nmos("MR", "target", "target", "rs", f"{PAIR_W / SCALE:g}u", f"{PAIR_L:g}u",
            note=f"pair device at 1/{SCALE} width, diode-connected like the pair on its terminal")
 sheet.rppd("RS", "rs", "floor", "1e-6", f"{SOURCE_L * SCALE}e-6",
@@ -86,14 +86,14 @@ sheet.nmos("M1", "dm", "sense", "tail", **PAIR,
 sheet.nmos("M2", "gp", "target", "tail", **PAIR, note="matched to M1, target on the non-inverting side")
 sheet.pmos("ML1", "dm", "dm", "vdd", **LOAD, note="small load, keeps the mirror pole above 150 MHz")
 sheet.pmos("ML2", "gp", "dm", "vdd", **LOAD)
-sheet.units("n", "MT", 4, "tail", "ibias", "vss", **NMOS_UNIT, note="MT: tail, 4 I_u sets gm1 and the bandwidth")
+sheet.units("n", "MT", 4, "tail", "ibias", "vss", **NMOS_UNIT, note="MT: tail, 4 units set gm1 and the bandwidth")
 
 # CLASS AB CONTROL
 sheet.section("CLASS AB CONTROL")
-sheet.units("p", "MPI", 1, "gp", "pmirror", "vdd", **PMOS_UNIT, note="MPI: I_u through the floating pair")
-sheet.pmos("MABP", "gn", "vbp", "gp", "2u", "1u", note="floating pair, about I_u / 2 each")
+sheet.units("p", "MPI", 1, "gp", "pmirror", "vdd", **PMOS_UNIT, note="MPI: one unit through the floating pair")
+sheet.pmos("MABP", "gn", "vbp", "gp", "2u", "1u", note="floating pair, about half a unit each")
 sheet.nmos("MABN", "gp", "vbn", "gn", "1u", "1u", note="equal gm in both halves, so gn follows gp")
-sheet.units("n", "MNI", 1, "gn", "ibias", "vss", **NMOS_UNIT, note="MNI: returns I_u")
+sheet.units("n", "MNI", 1, "gn", "ibias", "vss", **NMOS_UNIT, note="MNI: returns the unit")
 sheet.column()
 sheet.pmos("DP1", "sp", "sp", "vdd", "1.05u", "0.5u",
            note="MP / 28 in width, set by simulation for 6 uA in MP at tt, drain-induced lowering in MP")

@@ -33,7 +33,61 @@ current density, so the resistor keeps its headroom whatever ref and comp do.
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic netlists (xschem, with estimated
+wire loads). The table is the one that `signoff run signoff/begonia.toml`
+wrote into build/signoff/begonia/spec/table.md when `bash .ci/run` ran on a
+clean clone of this tree on 2026-12-25, with the verdict SIGNOFF OPEN. The
+core is not drawn yet, so the ratio and flatness rows, which the
+specification holds on the extracted core, are judged on the schematic for
+now. No figure comes from the behavioural model yet, and the rows that need
+it are not measured. The first rows are the specification's, the rest are
+the project's own.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| R/Rb within 8 % of its typical-corner value, untrimmed, extracted core | at most 8 | 4.7155 | % | ss_hot_fastpassive code=15 temp=125 vdd=3.3 | 0 | 4.7155 | met on the schematic |
+| zero-current voltage across the resistor, mean and 3 sigma of 30 samples | at least -8, at most 8 | 6.63 | mV | tt code=15, 3sigma of 30 samples | -4.8514 | 6.63 | met on the schematic |
+| THD of the current for 60 mV peak at 100 kHz across the resistor | at most 1 | 0.63802 | % | ff_cold_slowpassive amp_mv=60 code=1 | 0.03208 | 0.63802 | met on the schematic |
+| \|Z\| within 1 dB of its DC value up to 1 MHz, code 1, extracted core | at most 1 | 0.5199 | dB | ss_hot code=1 | 0.5199 | 0.5199 | met on the schematic |
+| error amplifier DC gain, loaded with the network and 2 pF | at least 60 | 80.985 | dB | ff_cold_slowpassive code=0 | 80.985 | 81.765 | met on the schematic |
+| unity-gain follower loaded with the network and 2 pF | at least 55 | 76.451 | deg | ff_cold code=0 | 76.451 | 100.17 | met on the schematic |
+| bias within 1 % after a 10 us ramp from 0 to 2.7 V, time after the ramp | at most 20 | 6.802 | us | ss_hot temp=-40 vdd=2.7 | 0.64004 | 6.802 | met on the schematic |
+| supply current at code 15 | at most 120 | 104.22 | uA | tt code=15 | 104.22 | 104.22 | met on the schematic |
+| R at code 1 in the whole compensator | at least 152, at most 168 | 158.45 | kOhm | tt | 158.45 | 158.45 | met on the schematic |
+| R at code 1 over R at code 15 in the whole compensator | at least 3.5, at most 4.3 | 3.6587 |  | ss_hot_fastpassive | 3.6587 | 4.038 | met on the schematic |
+| behavioural model R against the transistors, every code | at most 3 |  | % |  |  |  | not measured |
+| THD of the current for 120 mV peak at 100 kHz | at most 1 | 2.6677 | % | ff_cold_slowpassive amp_mv=120 code=1 | 0.08664 | 2.6677 | missed on the schematic (stretch) |
+| phase margin of an averaged buck loop closed by the model | at least 45 |  | deg |  |  |  | not measured (stretch) |
+| R/Rb at tt, 27 C and 3.3 V against the committed table of tt values, so that a stale table fails | at most 0.2 | 0 | % | tt code=1 temp=27 vdd=3.3 | 0 | 0 | met on the schematic |
+| lower tail node of the resistor at code 15 with the terminals at zref, the room left to the code mirror | at least 0.3 | 0.39429 | V | ff_cold | 0.39429 | 0.50868 | met on the schematic |
+| vdd less the higher terminal at code 15, the room left to the PMOS sources | at least 0.3 | 0.50453 | V | ss_hot_fastpassive | 0.50453 | 1.9087 | met on the schematic |
+| the function bench reading a kit rppd in place of the core, against that rppd's own resistance | at most 0.5 | 0.00020688 | % | ff_cold | 4.7435e-05 | 0.00020688 | met on the schematic |
+| amplifier DC gain as a follower at ref 0.6 V | at least 60 | 78.678 | dB | ff_cold code=0 ref=0.6 | 78.678 | 79.941 | met on the schematic |
+| follower phase margin at ref 0.6 V | at least 55 | 76.421 | deg | ff_cold code=0 ref=0.6 | 76.421 | 100.15 | met on the schematic |
+| amplifier DC gain as a follower at ref 1.2 V | at least 60 | 82.91 | dB | ss_hot code=0 ref=1.2 | 82.91 | 83.954 | met on the schematic |
+| follower phase margin at ref 1.2 V | at least 55 | 76.506 | deg | ff_cold code=0 ref=1.2 | 76.506 | 100.22 | met on the schematic |
+| amplifier DC gain with comp at 0.5 V, set by a level shift in the loop break | at least 60 | 75.313 | dB | ss_hot_fastpassive code=0 shift=-0.3 | 75.313 | 78.77 | met on the schematic |
+| amplifier DC gain with comp at vdd - 0.5 V, set by a level shift in the loop break | at least 60 | 67.015 | dB | ff_cold code=0 top=0.5 | 67.015 | 82.265 | met on the schematic |
+| closed-loop output impedance of zero_ref at 1 MHz, with the core on it | at most 400 | 384.23 | Ohm | ss_hot code=1 | 208.65 | 384.23 | met on the schematic |
+| zero_ref loop opened between zref and sense, with the core on it | at least 55 | 60.83 | deg | ss_hot_fastpassive code=15 | 60.83 | 77.834 | met on the schematic |
+| largest move of zref during a 1 V step of comp, up and back down, at code 15 | at most 50 | 3.1843 | mV | ss_hot | 2.159 | 3.1843 | met on the schematic |
+| zero-current voltage across the resistor against the plan's budget, mean and 3 sigma of 30 samples | at least -6.5, at most 6.5 | 6.63 | mV | tt code=15, 3sigma of 30 samples | -4.8514 | 6.63 | missed on the schematic |
+| THD for 60 mV peak at 100 kHz against the plan's budget | at most 0.8 | 0.63802 | % | ff_cold_slowpassive amp_mv=60 code=1 | 0.03208 | 0.63802 | met on the schematic |
+| latest settling of every bias node after the ramp against the plan's budget, at code 1 and at code 15, where all 95 mirror gates hang on the reference | at most 8 | 6.802 | us | ss_hot code=1 temp=-40 vdd=2.7 | 0.64004 | 6.802 | met on the schematic |
+| supply current at code 15 against the plan's budget | at most 108 | 104.22 | uA | tt code=15 | 104.22 | 104.22 | met on the schematic |
+| current through the resistor at code 0 with 60 mV across it | at most 1 | 0.20515 | nA | ss_hot_fastpassive | 4.2213e-05 | 0.20515 | met on the schematic |
+
+Corners: tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C, slow rppd and MIM),
+ss_cold (2.7 V, -40 C, slow passives), ff_cold (3.6 V, -40 C, fast
+passives), and two crossings of the project's own: ss_hot_fastpassive
+(2.7 V, 125 C, slow transistors and fast passives, the least headroom) and
+ff_cold_slowpassive (3.6 V, -40 C, fast transistors and slow passives, the
+least linear pairs). The ratio row also runs at -40, 27 and 125 C and at
+2.7, 3.3 and 3.6 V on each corner, and the start-up rows at both
+temperature ends at 2.7 V. What is not met stands in `signoff/pending`,
+which CI prints: the model and its rows, the drawn core, the datasheet, two
+planted faults, and the offset against the plan's 6.5 mV budget (6.63 mV,
+within the specification's 8 mV).
 
 ## Blocks
 
