@@ -114,18 +114,17 @@ class Mos(Item):
             out.text(self.note, x + gate_room + (len(self.names) - 1) * self.pitch() + right_room, center - 20)
 
 
-class Resistor(Item):
-    def __init__(self, name, plus, minus, w, l, b, note, model="rppd"):
-        self.name = name
-        self.nets = plus, minus
-        self.size = w, l, b
+class Passive(Item):
+    def __init__(self, symbol, nets, attributes, size, note):
+        self.symbol = symbol
+        self.nets = nets
+        self.attributes = attributes
+        self.size = size
         self.note = note
-        self.model = model
 
     def right_room(self):
-        w, l, _ = self.size
         labels = max(label_width(net) for net in self.nets)
-        return snap(max(labels, note_width(f"w/l = {w} / {l}")) + 70)
+        return snap(max(labels, note_width(self.size)) + 70)
 
     def width(self, gate_room, right_room):
         return gate_room + right_room + (note_width(self.note) if self.note else 0)
@@ -135,15 +134,18 @@ class Resistor(Item):
 
     def draw(self, out, x, y, gate_room, right_room):
         plus, minus = self.nets
-        w, l, b = self.size
         pin = x + gate_room + 20
         center = y + 50
-        out.component(f"sg13g2_pr/{self.model}.sym", pin, center,
-                      f"name={self.name} w={w} l={l} model={self.model} body=vss spiceprefix=X b={b} m=1")
+        out.component(f"sg13g2_pr/{self.symbol}.sym", pin, center, self.attributes)
         out.label(pin, center - 30, plus)
         out.label(pin, center + 30, minus)
         if self.note:
             out.text(self.note, x + gate_room + right_room, center - 20)
+
+
+def resistor(model, name, plus, minus, w, l, b, note):
+    return Passive(model, (plus, minus), f"name={name} w={w} l={l} model={model} body=vss spiceprefix=X b={b} m=1",
+                   f"w/l = {w} / {l}", note)
 
 
 class Loads(Item):
@@ -252,10 +254,14 @@ class Sheet:
         self.add(Mos(kind, names, drain, gate, source, w, l, 1, note, below=True))
 
     def rppd(self, name, plus, minus, w, l, b=0, note=None):
-        self.add(Resistor(name, plus, minus, w, l, b, note))
+        self.add(resistor("rppd", name, plus, minus, w, l, b, note))
 
     def rhigh(self, name, plus, minus, w, l, b=0, note=None):
-        self.add(Resistor(name, plus, minus, w, l, b, note, model="rhigh"))
+        self.add(resistor("rhigh", name, plus, minus, w, l, b, note))
+
+    def cmim(self, name, plus, minus, w, l, note=None):
+        self.add(Passive("cap_cmim", (plus, minus), f"name={name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X",
+                         f"{w} / {l}", note))
 
     def note(self, text):
         self.add(Note(text))

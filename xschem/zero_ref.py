@@ -1,7 +1,7 @@
 import sys
 from pathlib import Path
 
-from sheet import ROW, Item, Sheet, label_width, note_width, snap
+from sheet import Sheet
 
 # PAIR OF THE FLOATING RESISTOR
 PAIR_W = 4.5            # um, pair device width
@@ -23,37 +23,6 @@ PAIR = dict(w="8u", l="1u", ng=2)
 LOAD = dict(w="2u", l="1u")
 CC = dict(w="8.5u", l="8.5u")
 RZ_L = "150e-6"
-
-
-class Capacitor(Item):
-    def __init__(self, name, plus, minus, w, l, note):
-        self.name = name
-        self.nets = plus, minus
-        self.size = w, l
-        self.note = note
-
-    def right_room(self):
-        w, l = self.size
-        labels = max(label_width(net) for net in self.nets)
-        return snap(max(labels, note_width(f"{w} / {l}")) + 70)
-
-    def width(self, gate_room, right_room):
-        return gate_room + right_room + (note_width(self.note) if self.note else 0)
-
-    def height(self):
-        return ROW
-
-    def draw(self, out, x, y, gate_room, right_room):
-        plus, minus = self.nets
-        w, l = self.size
-        pin = x + gate_room + 20
-        center = y + 50
-        out.component("sg13g2_pr/cap_cmim.sym", pin, center,
-                      f"name={self.name} model=cap_cmim w={w} l={l} m=1 spiceprefix=X")
-        out.label(pin, center - 30, plus)
-        out.label(pin, center + 30, minus)
-        if self.note:
-            out.text(self.note, x + gate_room + right_room, center - 20)
 
 
 sheet = Sheet("zero_ref", [("vdd", "inout"), ("vss", "inout"), ("ibias", "in"), ("zref", "out"),
@@ -109,8 +78,8 @@ sheet.section("OUTPUT")
 sheet.pmos("MP", "zref", "gp", "vdd", "30u", "0.5u", ng=3,
            note="6 uA quiescent at tt, short L for a small gp capacitance, sources 18 uA with 0.3 V more VSG")
 sheet.nmos("MN", "zref", "gn", "vss", "16u", "0.5u", ng=4, note="6 uA quiescent at tt, wide for gm near 130 uS")
-sheet.add(Capacitor("CC", "cc", "gp", **CC,
-                    note="about 0.11 pF Miller capacitor, the smallest that keeps 55 deg at the fast corners"))
+sheet.cmim("CC", "cc", "gp", **CC,
+           note="about 0.11 pF Miller capacitor, the smallest that keeps 55 deg at the fast corners")
 sheet.rppd("RZ", "zref", "cc", "1e-6", RZ_L,
            note="about 39 kOhm, puts the Miller zero in the left half plane near the output pole, rppd tracks 1/gm")
 
