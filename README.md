@@ -70,7 +70,7 @@ the project's own.
 | amplifier DC gain with comp at vdd - 0.5 V, set by a level shift in the loop break | at least 60 | 67.015 | dB | ff_cold code=0 top=0.5 | 67.015 | 82.265 | met on the schematic |
 | closed-loop output impedance of zero_ref at 1 MHz, with the core on it | at most 400 | 384.23 | Ohm | ss_hot code=1 | 208.65 | 384.23 | met on the schematic |
 | zero_ref loop opened between zref and sense, with the core on it | at least 55 | 60.83 | deg | ss_hot_fastpassive code=15 | 60.83 | 77.834 | met on the schematic |
-| largest move of zref during a 1 V step of comp, up and back down, at code 15 | at most 50 | 3.1843 | mV | ss_hot | 2.159 | 3.1843 | met on the schematic |
+| largest move of zref during a 1 V step of comp, up and back down, at code 15; half of the 50 mV that the terminal window leaves above zref at ss_hot_fastpassive | at most 25 | 3.1843 | mV | ss_hot | 2.159 | 3.1843 | met on the schematic |
 | zero-current voltage across the resistor against the plan's budget, mean and 3 sigma of 30 samples | at least -6.5, at most 6.5 | 6.63 | mV | tt code=15, 3sigma of 30 samples | -4.8514 | 6.63 | missed on the schematic |
 | THD for 60 mV peak at 100 kHz against the plan's budget | at most 0.8 | 0.63802 | % | ff_cold_slowpassive amp_mv=60 code=1 | 0.03208 | 0.63802 | met on the schematic |
 | latest settling of every bias node after the ramp against the plan's budget, at code 1 and at code 15, where all 95 mirror gates hang on the reference | at most 8 | 6.802 | us | ss_hot code=1 temp=-40 vdd=2.7 | 0.64004 | 6.802 | met on the schematic |
