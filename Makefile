@@ -7,7 +7,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem
 
-.PHONY: all netlists schematics test pytest signoff ratio-table window crossings clean
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all netlists schematics layout layout-plot test pytest signoff ratio-table window crossings clean
 
 # The whole compensator at tt, R at every code.
 all: netlists
@@ -29,13 +31,29 @@ schematics:
 	mkdir -p build/gen
 	for cell in $(GENERATED); do python3 xschem/$$cell.py build/gen || exit 1; done
 
+# LAYOUT
+# The drawn core. Magic's log is kept, as it is long and rarely read.
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	mkdir -p build/layout
+	$(MAGIC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1 || { tail -n 20 build/layout/core.log; exit 1; }
+	grep -q '^core:' build/layout/core.log || { tail -n 20 build/layout/core.log; echo "magic wrote no core"; exit 1; }
+	python3 layout/extblock.py $@
+
+# A picture of the drawn core for the documents.
+layout-plot: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/plot.py
+	python3 layout/plot.py $< $(PDK_ROOT)/ihp-sg13g2 $@
+
 test: pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
 
 # Each configuration runs whole. OPEN and PASS exit 0, FAIL and ERROR do not.
-signoff: netlists schematics
+signoff: netlists schematics layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || exit 1; \

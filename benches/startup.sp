@@ -29,7 +29,7 @@ rc3 c3s c3 1k
 
 .control
 set num_threads=1
-save vdd xdut.xbias.rb xdut.iref xdut.xcore.xmirror.vc xdut.xcore.pref xdut.xcore.xresistor.vcas xdut.zref xdut.zero
+save vdd xdut.xbias.rb xdut.iref xdut.xcore.vc xdut.xcore.pref xdut.xcore.vcas xdut.zref xdut.zero
 op
 let supply = v(vdd)
 let rb_end = v(xdut.xbias.rb)
@@ -37,8 +37,8 @@ let ref_end = v(xdut.iref)
 let pref_end = supply - v(xdut.xcore.pref)
 let alive = (rb_end gt 0.1) and (rb_end lt 0.4) and (ref_end gt 0.4) and (ref_end lt 1.2) and (pref_end gt 0.45)
 if alive
-  let vc_end = v(xdut.xcore.xmirror.vc)
-  let vcas_end = supply - v(xdut.xcore.xresistor.vcas)
+  let vc_end = v(xdut.xcore.vc)
+  let vcas_end = supply - v(xdut.xcore.vcas)
   let zref_end = v(xdut.zref)
   let zero_end = v(xdut.zero)
   foreach node rb_end ref_end pref_end vc_end vcas_end zref_end zero_end
@@ -51,9 +51,9 @@ if alive
   * PMOS references are taken from vdd.
   let rb = abs(v(xdut.xbias.rb) / $rb_end - 1)
   let ref = abs(v(xdut.iref) / $ref_end - 1)
-  let vc = abs(v(xdut.xcore.xmirror.vc) / $vc_end - 1)
+  let vc = abs(v(xdut.xcore.vc) / $vc_end - 1)
   let pref = abs((v(vdd) - v(xdut.xcore.pref)) / $pref_end - 1)
-  let vcas = abs((v(vdd) - v(xdut.xcore.xresistor.vcas)) / $vcas_end - 1)
+  let vcas = abs((v(vdd) - v(xdut.xcore.vcas)) / $vcas_end - 1)
   let zref = abs(v(xdut.zref) / $zref_end - 1)
   let zero = abs(v(xdut.zero) / $zero_end - 1)
   let last = length(rb) - 1

@@ -7,7 +7,8 @@ reading and arithmetic, and reported only faults that they could show. A
 second reading of the plan added cases 9 to 11. The first cut was then read as
 a whole, with a few single runs on the schematic at ss_hot_fastpassive and
 ss_cold (cases 12 to 16), and the revised plan that answered it was read once
-more by reading and arithmetic (cases 17 to 21). Each fault is listed with its
+more by reading and arithmetic (cases 17 to 21). Case 22 came from the first
+extraction of the drawn core. Each fault is listed with its
 failing case, the fix taken in the plan or the circuit, and the row or run
 that covers it. Rows are those of signoff/begonia.toml; a run named "make
 window" or "make crossings" is recorded in doc/records/ and is not part of
@@ -201,3 +202,14 @@ CI.
        carries the limit. An output-current limit tied to I0 is a later
        mode.
      - the datasheet and the model, not built yet (signoff/pending)
+   * - 22
+     - The plan left about 0.5 dB of the flatness row on the schematic, with
+       wire loads estimated at 20 fF on each terminal and 35 fF on each tail
+       node. The first extraction of the drawn core put about 390 fF on each
+       tail node, which the common-mode half of the signal charges, and read
+       0.97 dB at ss_hot.
+     - serious
+     - The tail nodes and the terminals keep empty tracks and spines beside
+       them, all tracks are at the least width, and the pairs sit right above
+       the tail array (Design failures, Layout).
+     - row flatness, on the extracted core

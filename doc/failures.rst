@@ -158,6 +158,47 @@ The rest belong to the PMOS-input folded cascode that replaced it.
   wider cascodes. Mirror units of 5/1 um instead of 10/2 um gave 75.0
   degrees.
 
+Layout
+------
+
+* **Cells kept from the last run.** Magic's load read the device cells that
+  the previous run had saved, and the generator drew the new device over the
+  old one, so two devices overlapped and DRC failed in the front end. The
+  script now empties its folder first.
+* **Gate via without Metal1 around it.** The generator's gate via was turned
+  off, so that source and drain risers can pass the gate on Metal2, and the
+  bare poly contact left the new via with too little Metal1 (V1.c, 1560
+  places). A Metal1 pad now sits under every gate via, and the gate riser
+  starts below the via for its Metal2 end cap.
+* **Short devices.** On the 0.4 and 0.45 um devices the source and drain
+  risers came 0.19 um from the gate via's Metal2 (M2.b), and the 0.5 um wide
+  devices had too little Metal1 (M1.d). These devices keep the generator's
+  gate via, and their source and drain go down to a channel below the row on
+  Metal1 pads.
+* **Even finger count.** The generator labels no last drain when the finger
+  count is even, so the 19.5 um PMOS drawn as two fingers lost one finger's
+  drain and LVS found an extra device. It is drawn as three fingers.
+* **Net names shared.** The pair sources were named sa1, sa2, sb1 and sb2,
+  the names of the mirror's bit sources, so LVS saw the pairs shorted to the
+  tail groups. They are xa1, xa2, xb1 and xb2 in the script.
+* **PMOS rows taller than 20 um.** The source row reached 27 um above its
+  NWell tap (LU.a). Every PMOS row has a second tap above its channel.
+* **Flatness on the extraction.** The first extraction read 0.97 dB at
+  ss_hot, against 0.40 dB on the schematic without wire loads. Runs with
+  groups of the extracted capacitors removed showed the tail nodes as the
+  cause: about 390 fF each (the schematic had estimated 35 fF), half of it
+  between the tail tracks and their neighbours. The terminals added 16 fF
+  between a and b. The tail nodes and the terminals now keep an empty track
+  or spine beside them, a and b sit at the two ends of every channel, the
+  tracks and spines are 0.2 um wide, and the pair rows sit right above the
+  tail array. The tail nodes came down to about 220 fF and flatness to
+  0.77 dB.
+* **Inner names lost.** The extraction names the nets inside the leaves as
+  xmirror_vc, which the testbenches' probes (xcore.xmirror.vc) do not reach,
+  and it left the two tail nodes unnamed, as they are symmetric. vc and vcas
+  are now pins of their leaves, and taila, tailb, pref, vc and vcas are
+  labelled in the layout.
+
 Testbenches
 -----------
 

@@ -12,7 +12,7 @@ BITS = 4
 sheet = Sheet("code_mirror",
               [("vdd", "inout"), ("vss", "inout"), ("iref", "in")]
               + [(f"code{bit}", "in") for bit in range(BITS)]
-              + [("taila", "out"), ("tailb", "out"), ("pref", "out")],
+              + [("taila", "out"), ("tailb", "out"), ("pref", "out"), ("vc", "out")],
               note="I_u = iref / 3, taila = tailb = pref = 2 x code x I_u")
 
 
@@ -79,12 +79,9 @@ sheet.column()
 sheet.nmos("MPC", "pref", "vc", "xp", f"{30 * FINGER}u", "4u", ng=30,
            note="one finger per unit at code 15, keeps the units near the tail drain voltage instead of pref")
 
-sheet.wire_loads([("iref", "20f"), ("vc", "20f"), ("g0", "10f"), ("g1", "10f"), ("g2", "15f"), ("g3", "20f"),
-                  ("taila", "10f"), ("tailb", "10f"), ("pref", "10f")])
-
 # SYMBOL
 sheet.symbol(200, 240, {"vdd": (0, -140), "vss": (0, 140), "iref": (-120, -60),
                         "code0": (-120, -20), "code1": (-120, 0), "code2": (-120, 20), "code3": (-120, 40),
-                        "taila": (120, -40), "tailb": (120, 0), "pref": (120, 40)})
+                        "taila": (120, -40), "tailb": (120, 0), "pref": (120, 40), "vc": (120, 80)})
 
 sheet.write(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)

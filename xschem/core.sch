@@ -25,6 +25,7 @@ C {lab_pin.sym} -120 40 0 0 {name=l7 lab=code3}
 C {lab_pin.sym} 120 -40 0 1 {name=l8 lab=taila}
 C {lab_pin.sym} 120 0 0 1 {name=l9 lab=tailb}
 C {lab_pin.sym} 120 40 0 1 {name=l10 lab=pref}
+C {lab_pin.sym} 120 80 0 1 {name=l18 lab=vc}
 T {FLOATING RESISTOR} 480 -260 0 0 0.4 0.4 {}
 C {floating_resistor.sym} 600 0 0 0 {name=xresistor}
 C {lab_pin.sym} 560 -120 0 0 {name=l11 lab=vdd}
@@ -34,14 +35,4 @@ C {lab_pin.sym} 640 120 0 1 {name=l14 lab=tailb}
 C {lab_pin.sym} 640 -120 0 1 {name=l15 lab=pref}
 C {lab_pin.sym} 500 0 0 0 {name=l16 lab=a}
 C {lab_pin.sym} 700 0 0 1 {name=l17 lab=b}
-T {WIRE LOADS} 900 -260 0 0 0.4 0.4 {}
-T {routing between the two blocks} 900 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 920 -100 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 920 -130 0 1 {name=l18 lab=taila}
-C {lab_pin.sym} 920 -70 0 1 {name=l19 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 -100 0 0 {name=C2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1040 -130 0 1 {name=l20 lab=tailb}
-C {lab_pin.sym} 1040 -70 0 1 {name=l21 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1160 -100 0 0 {name=C3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1160 -130 0 1 {name=l22 lab=pref}
-C {lab_pin.sym} 1160 -70 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 700 40 0 1 {name=l19 lab=vcas}

@@ -8,7 +8,7 @@ DEGENERATION = dict(w="1e-6", l="35e-6")
 UNIT = dict(w="78u", l="6.5u", ng=6)
 CASCODE = dict(w="100u", l="1u", ng=10)
 
-PORTS = ("vdd", "vss", "taila", "tailb", "pref", "a", "b")
+PORTS = ("vdd", "vss", "taila", "tailb", "pref", "a", "b", "vcas")
 
 sheet = Sheet("floating_resistor", [(name, "inout") for name in PORTS])
 
@@ -56,12 +56,8 @@ sheet.nmos("MN2", "vcas", "nc", "vss", "2u", "4u", note="same as MN1")
 sheet.pmos("MPD", "vcas", "vcas", "vdd", "4u", "4u",
            note="bias diode at I0/4, its VSG less the cascode VSG is the unit VSD")
 
-sheet.wire_loads([("a", "20f"), ("b", "20f"), ("taila", "10f"), ("tailb", "10f"),
-                  ("pref", "20f"), ("vcas", "10f"), ("xa", "5f"), ("xb", "5f")],
-                 note="estimated routing, the terminals and pref carry the longest wires")
-
 # SYMBOL
 sheet.symbol(160, 200, {"vdd": (-40, -120), "vss": (0, 120), "taila": (-40, 120), "tailb": (40, 120),
-                        "pref": (40, -120), "a": (-100, 0), "b": (100, 0)})
+                        "pref": (40, -120), "a": (-100, 0), "b": (100, 0), "vcas": (100, 40)})
 
 sheet.write(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)

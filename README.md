@@ -94,12 +94,17 @@ within the specification's 8 mV).
 | cell | source | pins |
 |---|---|---|
 | bias | xschem/bias.sch, typed out by xschem/bias.py | vdd vss iref ibias izref |
-| code_mirror | xschem/code_mirror.sch, typed out by xschem/code_mirror.py | vdd vss iref code0 code1 code2 code3 taila tailb pref |
-| floating_resistor | xschem/floating_resistor.sch, typed out by xschem/floating_resistor.py | vdd vss taila tailb pref a b |
-| core | xschem/core.sch, hand-written | vdd vss iref code0 code1 code2 code3 a b |
+| code_mirror | xschem/code_mirror.sch, typed out by xschem/code_mirror.py | vdd vss iref code0 code1 code2 code3 taila tailb pref vc |
+| floating_resistor | xschem/floating_resistor.sch, typed out by xschem/floating_resistor.py | vdd vss taila tailb pref a b vcas |
+| core | xschem/core.sch, hand-written; drawn by layout/core.tcl | vdd vss iref code0 code1 code2 code3 a b |
 | error_amp | xschem/error_amp.sch, typed out by xschem/error_amp.py | vdd vss inp inn out ibias |
 | zero_ref | xschem/zero_ref.sch, typed out by xschem/zero_ref.py | vdd vss ibias zref sense |
 | compensator | spice/compensator.spice, hand-written | vdd vss ref fb comp code0 code1 code2 code3 |
+
+The core is drawn (doc/layout.rst), and every testbench that holds it
+simulates its extraction. The other blocks are simulated from their
+schematics. The pins vc and vcas of the leaves only name the nets that the
+testbenches probe.
 
 The leaf schematics are written by short Python scripts on xschem/sheet.py,
 so edit a script and run it again rather than the schematic. `make test`
@@ -109,7 +114,7 @@ compensator, so that a testbench can open the loop there.
 
 ## Using it
 
-The project needs ngspice 45, xschem, Python 3, the IHP SG13G2 PDK under
+The project needs ngspice 45, xschem, Magic, Python 3, the IHP SG13G2 PDK under
 `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`, which judges every
 row. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands in `signoff/pending`.
@@ -125,9 +130,13 @@ Then:
 
 - `make` netlists every cell and runs the whole compensator at tt, printing R
   at every code (bench `sweep`).
-- `make test` runs the pytest tests of the measurement scripts and then
-  `signoff run` on every configuration in `signoff/`, and fails on
-  `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+- `make layout` draws the core into build/layout/core.gds, and
+  `make layout-plot` draws doc/core_layout.png from it.
+- `make test` runs the pytest tests of the measurement and layout scripts and
+  then `signoff run` on every configuration in `signoff/`, and fails on
+  `SIGNOFF FAIL` or `SIGNOFF ERROR`. signoff/core.toml holds the drawn core
+  alone (DRC, LVS, extraction, its own rows), signoff/begonia.toml every
+  row of the specification.
 - `make ratio-table` remakes `meas/ratio_tt.csv`, the tt values of R/Rb that
   the ratio bench compares with.
 - `make window` and `make crossings` make the records in `doc/records/`, which
@@ -147,3 +156,4 @@ logic fault) therefore do not apply.
   their fixes and the rows that cover them.
 - doc/failures.rst: design failures met on the way, with cause and fix.
 - doc/crossings.rst: the crossings and the terminal window, run outside CI.
+- doc/layout.rst: the drawn core, its floorplan, wiring and checks.
