@@ -1,4 +1,4 @@
-* Begonia-Zero ratio: R from a small differential DC sweep over Rb in the bias
+* Begonia-Zero ratio: R as the small-signal resistance at 1 Hz over Rb in the bias
 .param code=1 ref=0.8
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
@@ -25,7 +25,7 @@ vc3 c3s 0 {bit3*vdd}
 rc3 c3s c3 1k
 
 * TERMINALS AROUND ZREF THROUGH 100 OHM
-va asrc zref 0
+va asrc zref dc 0 ac 1
 ra asrc a 100
 vb bsrc zref 0
 rb bsrc b 100
@@ -44,10 +44,9 @@ if alive
   set rbias = "$&rbias"
 
   * Both terminal currents are used, so the common-mode current cancels.
-  dc va -0.01 0.01 0.02
-  let vab = v(a) - v(b)
+  ac lin 1 1 1
   let idiff = (i(vb) - i(va)) / 2
-  let r = (vab[1] - vab[0]) / (idiff[1] - idiff[0])
+  let r = real((v(a) - v(b)) / idiff)
   let r_kohm = r / 1000
   let r_over_rb = r / $rbias
   echo "r_kohm = $&r_kohm"

@@ -213,3 +213,10 @@ Testbenches
 * **No operating point at code 0.** With the resistor open, node zero has no
   DC path and the operating point fell back to a transient one with comp at
   the rail. The amplifier bench gives every node 1 TOhm to ground.
+* **CI time with the extracted core.** Each ratio run took about 15 s on the
+  extraction (4 s on the schematic), as both its operating point and the two
+  points of its DC sweep needed gmin stepping, and the 810 ratio runs alone
+  took 13 minutes. KLU halves each solve, and R is now read as the
+  small-signal resistance at 1 Hz at the operating point, which needs no
+  second solve. It reads 0.04 % below the old plus and minus 10 mV sweep at
+  code 1, and the table of tt values was made again the same way.
