@@ -184,7 +184,9 @@ Layout
 * **PMOS rows taller than 20 um.** The source row reached 27 um above its
   NWell tap (LU.a). Every PMOS row has a second tap above its channel.
 * **Flatness on the extraction.** The first extraction read 0.97 dB at
-  ss_hot, against 0.40 dB on the schematic without wire loads. Runs with
+  ss_hot, against 0.40 dB on the schematic without wire loads (both from
+  `signoff sim signoff/begonia.toml flat --corner ss_hot`, the second with
+  --schematic). Runs with
   groups of the extracted capacitors removed showed the tail nodes as the
   cause: about 390 fF each (the schematic had estimated 35 fF), half of it
   between the tail tracks and their neighbours. The terminals added 16 fF
@@ -192,7 +194,7 @@ Layout
   or spine beside them, a and b sit at the two ends of every channel, the
   tracks and spines are 0.2 um wide, and the pair rows sit right above the
   tail array. The tail nodes came down to about 220 fF and flatness to
-  0.77 dB.
+  0.77 dB on the extracted core, as the CI run in the README reads.
 * **Inner names lost.** The extraction names the nets inside the leaves as
   xmirror_vc, which the testbenches' probes (xcore.xmirror.vc) do not reach,
   and it left the two tail nodes unnamed, as they are symmetric. vc and vcas
@@ -214,9 +216,11 @@ Testbenches
   DC path and the operating point fell back to a transient one with comp at
   the rail. The amplifier bench gives every node 1 TOhm to ground.
 * **CI time with the extracted core.** Each ratio run took about 15 s on the
-  extraction (4 s on the schematic), as both its operating point and the two
-  points of its DC sweep needed gmin stepping, and the 810 ratio runs alone
-  took 13 minutes. KLU halves each solve, and R is now read as the
-  small-signal resistance at 1 Hz at the operating point, which needs no
-  second solve. It reads 0.04 % below the old plus and minus 10 mV sweep at
-  code 1, and the table of tt values was made again the same way.
+  extraction (4 s on the schematic), as its operating point and each point
+  of its DC sweep needed gmin stepping, and the 810 ratio runs alone took
+  13 minutes. KLU cuts each solve by about 40 %, and R is now read from one
+  AC point at 1 Hz instead of two DC points. The AC analysis still solves its
+  own operating point, so the gain was smaller than hoped: the whole of
+  `bash .ci/run` took 26 minutes, 12 of them in the ratio runs. R from the
+  AC point reads 0.04 % below the old plus and minus 10 mV sweep at code 1,
+  and the table of tt values was made again the same way.

@@ -33,49 +33,65 @@ current density, so the resistor keeps its headroom whatever ref and comp do.
 
 ## Results
 
-Every figure below is from the schematic netlists (xschem, with estimated
-wire loads). The table is the one that `signoff run signoff/begonia.toml`
-wrote into build/signoff/begonia/spec/table.md when `bash .ci/run` ran on a
-clean clone of this tree on 2026-12-25, with the verdict SIGNOFF OPEN. The
-core is not drawn yet, so the ratio and flatness rows, which the
-specification holds on the extracted core, are judged on the schematic for
-now. No figure comes from the behavioural model yet, and the rows that need
-it are not measured. The first rows are the specification's, the rest are
-the project's own.
+The table is the one that `signoff run signoff/begonia.toml` wrote into
+build/signoff/begonia/spec/table.md when `bash .ci/run` ran on a clean clone
+of this tree on 2026-12-25, with the verdict SIGNOFF OPEN. Every testbench
+holds the core, and signoff simulates the core from the extraction of its
+drawn layout (Magic, capacitance only) and the other blocks from their
+schematics, so the Source column says "extracted core" for every measured
+row. The Status column is signoff's own wording. It says "on the schematic"
+for every row, although the run simulated the extracted core (`signoff sim`
+names only bias, error_amp and zero_ref as schematics). No figure comes from the
+behavioural model yet, and the rows that need it are not measured. The first
+rows are the specification's, the rest are the project's own.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| R/Rb within 8 % of its typical-corner value, untrimmed, extracted core | at most 8 | 4.7155 | % | ss_hot_fastpassive code=15 temp=125 vdd=3.3 | 0 | 4.7155 | met on the schematic | extracted core |
+| zero-current voltage across the resistor, mean and 3 sigma of 30 samples | at least -8, at most 8 | 6.6058 | mV | tt code=15, 3sigma of 30 samples | -4.2513 | 6.6058 | met on the schematic | extracted core |
+| THD of the current for 60 mV peak at 100 kHz across the resistor | at most 1 | 0.65182 | % | ff_cold_slowpassive amp_mv=60 code=1 | 0.03358 | 0.65182 | met on the schematic | extracted core |
+| \|Z\| within 1 dB of its DC value up to 1 MHz, code 1, extracted core | at most 1 | 0.7724 | dB | ss_hot code=1 | 0.7724 | 0.7724 | met on the schematic | extracted core |
+| error amplifier DC gain, loaded with the network and 2 pF | at least 60 | 80.99 | dB | ff_cold code=0 | 80.99 | 81.768 | met on the schematic | extracted core |
+| unity-gain follower loaded with the network and 2 pF | at least 55 | 76.744 | deg | ff_cold code=0 | 76.744 | 100.45 | met on the schematic | extracted core |
+| bias within 1 % after a 10 us ramp from 0 to 2.7 V, time after the ramp | at most 20 | 6.8465 | us | ss_hot temp=-40 vdd=2.7 | 0.64015 | 6.8465 | met on the schematic | extracted core |
+| supply current at code 15 | at most 120 | 104.24 | uA | tt code=15 | 104.24 | 104.24 | met on the schematic | extracted core |
+| R at code 1 in the whole compensator | at least 152, at most 168 | 158.45 | kOhm | tt | 158.45 | 158.45 | met on the schematic | extracted core |
+| R at code 1 over R at code 15 in the whole compensator | at least 3.5, at most 4.3 | 3.6589 |  | ss_hot_fastpassive | 3.6589 | 4.0379 | met on the schematic | extracted core |
+| behavioural model R against the transistors, every code | at most 3 |  | % |  |  |  | not measured | none |
+| THD of the current for 120 mV peak at 100 kHz | at most 1 | 2.6813 | % | ff_cold_slowpassive amp_mv=120 code=1 | 0.08421 | 2.6813 | missed on the schematic (stretch) | extracted core |
+| phase margin of an averaged buck loop closed by the model | at least 45 |  | deg |  |  |  | not measured (stretch) | none |
+| R/Rb at tt, 27 C and 3.3 V against the committed table of tt values, so that a stale table fails | at most 0.2 | 0 | % | tt code=1 temp=27 vdd=3.3 | 0 | 0 | met on the schematic | extracted core |
+| lower tail node of the resistor at code 15 with the terminals at zref, the room left to the code mirror | at least 0.3 | 0.39429 | V | ff_cold | 0.39429 | 0.50868 | met on the schematic | extracted core |
+| vdd less the higher terminal at code 15, the room left to the PMOS sources | at least 0.3 | 0.50453 | V | ss_hot_fastpassive | 0.50453 | 1.9087 | met on the schematic | extracted core |
+| the function bench reading a kit rppd in place of the core, against that rppd's own resistance | at most 0.5 | 0.00020688 | % | ff_cold | 4.7445e-05 | 0.00020688 | met on the schematic | extracted core |
+| amplifier DC gain as a follower at ref 0.6 V | at least 60 | 78.681 | dB | ff_cold code=0 ref=0.6 | 78.681 | 79.943 | met on the schematic | extracted core |
+| follower phase margin at ref 0.6 V | at least 55 | 76.711 | deg | ff_cold code=0 ref=0.6 | 76.711 | 100.44 | met on the schematic | extracted core |
+| amplifier DC gain as a follower at ref 1.2 V | at least 60 | 82.913 | dB | ss_hot code=0 ref=1.2 | 82.913 | 83.957 | met on the schematic | extracted core |
+| follower phase margin at ref 1.2 V | at least 55 | 76.796 | deg | ff_cold code=0 ref=1.2 | 76.796 | 100.5 | met on the schematic | extracted core |
+| amplifier DC gain with comp at 0.5 V, set by a level shift in the loop break | at least 60 | 75.314 | dB | ss_hot_fastpassive code=0 shift=-0.3 | 75.314 | 78.772 | met on the schematic | extracted core |
+| amplifier DC gain with comp at vdd - 0.5 V, set by a level shift in the loop break | at least 60 | 67.015 | dB | ff_cold code=0 top=0.5 | 67.015 | 82.268 | met on the schematic | extracted core |
+| closed-loop output impedance of zero_ref at 1 MHz, with the core on it | at most 400 | 384.27 | Ohm | ss_hot code=1 | 208.67 | 384.27 | met on the schematic | extracted core |
+| zero_ref loop opened between zref and sense, with the core on it | at least 55 | 57.585 | deg | ss_hot_fastpassive code=1 | 57.585 | 77.018 | met on the schematic | extracted core |
+| largest move of zref during a 1 V step of comp, up and back down, at code 15; half of the 50 mV that the terminal window leaves above zref at ss_hot_fastpassive | at most 25 | 3.1271 | mV | ss_hot | 2.1211 | 3.1271 | met on the schematic | extracted core |
+| zero-current voltage across the resistor against the plan's budget, mean and 3 sigma of 30 samples | at least -6.5, at most 6.5 | 6.6058 | mV | tt code=15, 3sigma of 30 samples | -4.2513 | 6.6058 | missed on the schematic | extracted core |
+| THD for 60 mV peak at 100 kHz against the plan's budget | at most 0.8 | 0.65182 | % | ff_cold_slowpassive amp_mv=60 code=1 | 0.03358 | 0.65182 | met on the schematic | extracted core |
+| latest settling of every bias node after the ramp against the plan's budget, at code 1 and at code 15, where all 95 mirror gates hang on the reference | at most 8 | 7.3532 | us | ss_hot code=15 temp=125 vdd=2.7 | 0.64015 | 7.3532 | met on the schematic | extracted core |
+| supply current at code 15 against the plan's budget | at most 108 | 104.24 | uA | tt code=15 | 104.24 | 104.24 | met on the schematic | extracted core |
+| current through the resistor at code 0 with 60 mV across it | at most 1 | 0.20519 | nA | ss_hot_fastpassive | 4.2215e-05 | 0.20519 | met on the schematic | extracted core |
+
+The drawn core alone is judged by `signoff run signoff/core.toml` in the same
+CI run, with the verdict SIGNOFF PASS: zero DRC errors in the kit's deck, an
+LVS match, a core area of 229,790 um2, the planted layout fault caught, and
+these rows, on the extracted core and on its GDS:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| R/Rb within 8 % of its typical-corner value, untrimmed, extracted core | at most 8 | 4.7155 | % | ss_hot_fastpassive code=15 temp=125 vdd=3.3 | 0 | 4.7155 | met on the schematic |
-| zero-current voltage across the resistor, mean and 3 sigma of 30 samples | at least -8, at most 8 | 6.63 | mV | tt code=15, 3sigma of 30 samples | -4.8514 | 6.63 | met on the schematic |
-| THD of the current for 60 mV peak at 100 kHz across the resistor | at most 1 | 0.63802 | % | ff_cold_slowpassive amp_mv=60 code=1 | 0.03208 | 0.63802 | met on the schematic |
-| \|Z\| within 1 dB of its DC value up to 1 MHz, code 1, extracted core | at most 1 | 0.5199 | dB | ss_hot code=1 | 0.5199 | 0.5199 | met on the schematic |
-| error amplifier DC gain, loaded with the network and 2 pF | at least 60 | 80.985 | dB | ff_cold_slowpassive code=0 | 80.985 | 81.765 | met on the schematic |
-| unity-gain follower loaded with the network and 2 pF | at least 55 | 76.451 | deg | ff_cold code=0 | 76.451 | 100.17 | met on the schematic |
-| bias within 1 % after a 10 us ramp from 0 to 2.7 V, time after the ramp | at most 20 | 6.802 | us | ss_hot temp=-40 vdd=2.7 | 0.64004 | 6.802 | met on the schematic |
-| supply current at code 15 | at most 120 | 104.22 | uA | tt code=15 | 104.22 | 104.22 | met on the schematic |
-| R at code 1 in the whole compensator | at least 152, at most 168 | 158.45 | kOhm | tt | 158.45 | 158.45 | met on the schematic |
-| R at code 1 over R at code 15 in the whole compensator | at least 3.5, at most 4.3 | 3.6587 |  | ss_hot_fastpassive | 3.6587 | 4.038 | met on the schematic |
-| behavioural model R against the transistors, every code | at most 3 |  | % |  |  |  | not measured |
-| THD of the current for 120 mV peak at 100 kHz | at most 1 | 2.6677 | % | ff_cold_slowpassive amp_mv=120 code=1 | 0.08664 | 2.6677 | missed on the schematic (stretch) |
-| phase margin of an averaged buck loop closed by the model | at least 45 |  | deg |  |  |  | not measured (stretch) |
-| R/Rb at tt, 27 C and 3.3 V against the committed table of tt values, so that a stale table fails | at most 0.2 | 0 | % | tt code=1 temp=27 vdd=3.3 | 0 | 0 | met on the schematic |
-| lower tail node of the resistor at code 15 with the terminals at zref, the room left to the code mirror | at least 0.3 | 0.39429 | V | ff_cold | 0.39429 | 0.50868 | met on the schematic |
-| vdd less the higher terminal at code 15, the room left to the PMOS sources | at least 0.3 | 0.50453 | V | ss_hot_fastpassive | 0.50453 | 1.9087 | met on the schematic |
-| the function bench reading a kit rppd in place of the core, against that rppd's own resistance | at most 0.5 | 0.00020688 | % | ff_cold | 4.7435e-05 | 0.00020688 | met on the schematic |
-| amplifier DC gain as a follower at ref 0.6 V | at least 60 | 78.678 | dB | ff_cold code=0 ref=0.6 | 78.678 | 79.941 | met on the schematic |
-| follower phase margin at ref 0.6 V | at least 55 | 76.421 | deg | ff_cold code=0 ref=0.6 | 76.421 | 100.15 | met on the schematic |
-| amplifier DC gain as a follower at ref 1.2 V | at least 60 | 82.91 | dB | ss_hot code=0 ref=1.2 | 82.91 | 83.954 | met on the schematic |
-| follower phase margin at ref 1.2 V | at least 55 | 76.506 | deg | ff_cold code=0 ref=1.2 | 76.506 | 100.22 | met on the schematic |
-| amplifier DC gain with comp at 0.5 V, set by a level shift in the loop break | at least 60 | 75.313 | dB | ss_hot_fastpassive code=0 shift=-0.3 | 75.313 | 78.77 | met on the schematic |
-| amplifier DC gain with comp at vdd - 0.5 V, set by a level shift in the loop break | at least 60 | 67.015 | dB | ff_cold code=0 top=0.5 | 67.015 | 82.265 | met on the schematic |
-| closed-loop output impedance of zero_ref at 1 MHz, with the core on it | at most 400 | 384.23 | Ohm | ss_hot code=1 | 208.65 | 384.23 | met on the schematic |
-| zero_ref loop opened between zref and sense, with the core on it | at least 55 | 60.83 | deg | ss_hot_fastpassive code=15 | 60.83 | 77.834 | met on the schematic |
-| largest move of zref during a 1 V step of comp, up and back down, at code 15; half of the 50 mV that the terminal window leaves above zref at ss_hot_fastpassive | at most 25 | 3.1843 | mV | ss_hot | 2.159 | 3.1843 | met on the schematic |
-| zero-current voltage across the resistor against the plan's budget, mean and 3 sigma of 30 samples | at least -6.5, at most 6.5 | 6.63 | mV | tt code=15, 3sigma of 30 samples | -4.8514 | 6.63 | missed on the schematic |
-| THD for 60 mV peak at 100 kHz against the plan's budget | at most 0.8 | 0.63802 | % | ff_cold_slowpassive amp_mv=60 code=1 | 0.03208 | 0.63802 | met on the schematic |
-| latest settling of every bias node after the ramp against the plan's budget, at code 1 and at code 15, where all 95 mirror gates hang on the reference | at most 8 | 6.802 | us | ss_hot code=1 temp=-40 vdd=2.7 | 0.64004 | 6.802 | met on the schematic |
-| supply current at code 15 against the plan's budget | at most 108 | 104.22 | uA | tt code=15 | 104.22 | 104.22 | met on the schematic |
-| current through the resistor at code 0 with 60 mV across it | at most 1 | 0.20515 | nA | ss_hot_fastpassive | 4.2213e-05 | 0.20515 | met on the schematic |
+| R at code 1 with the terminals at 1.9 V, the specification's 160 kOhm within the spread of the kit's rppd corners | at least 128, at most 192 | 141.54 | kOhm | ff_cold | 141.54 | 176.49 | met |
+| 20 um less the farthest distance from N+ in the substrate to a substrate tap (LU.b) | at least 0 | 3.825 | um | tt | 3.825 | 3.825 | met |
+| space beside Metal1 wider than 0.3 um over a run above 1 um, less 0.22 um | at least 0 | 1 | um | tt | 1 | 1 | met |
+| space beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um, less 0.24 um | at least 0 | 0.76 | um | tt | 0.76 | 0.76 | met |
+| space where width and run pass 10 um on Metal1 to Metal5, less 0.6 um | at least 0 | 1 | um | tt | 1 | 1 | met |
+| space beside TopMetal2 wider than 5 um over a run above 50 um, less 5 um | at least 0 | 5 | um | tt | 5 | 5 | met |
 
 Corners: tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C, slow rppd and MIM),
 ss_cold (2.7 V, -40 C, slow passives), ff_cold (3.6 V, -40 C, fast
@@ -85,9 +101,9 @@ ff_cold_slowpassive (3.6 V, -40 C, fast transistors and slow passives, the
 least linear pairs). The ratio row also runs at -40, 27 and 125 C and at
 2.7, 3.3 and 3.6 V on each corner, and the start-up rows at both
 temperature ends at 2.7 V. What is not met stands in `signoff/pending`,
-which CI prints: the model and its rows, the drawn core, the datasheet, two
-planted faults, and the offset against the plan's 6.5 mV budget (6.63 mV,
-within the specification's 8 mV).
+which CI prints: the model and its rows, the datasheet, the planted fault of
+the model, and the offset against the plan's 6.5 mV budget (6.61 mV, within
+the specification's 8 mV).
 
 ## Blocks
 
@@ -156,4 +172,5 @@ logic fault) therefore do not apply.
   their fixes and the rows that cover them.
 - doc/failures.rst: design failures met on the way, with cause and fix.
 - doc/crossings.rst: the crossings and the terminal window, run outside CI.
+  Its records were made on the schematic, before the core was drawn.
 - doc/layout.rst: the drawn core, its floorplan, wiring and checks.
