@@ -1,5 +1,7 @@
 import importlib.util
 import math
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +16,7 @@ spec = importlib.util.spec_from_file_location("rules", SCRIPT)
 rules = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(rules)
 
+CASES = ROOT / "tests" / "cases" / "rules"
 NM = 0.0005  # half of the 1 nm print step
 LUB_TOLERANCE = rules.LUB_RESOLUTION_UM
 
@@ -33,6 +36,15 @@ METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
 
 
+@pytest.fixture
+def case_dir(request):
+    # Each test writes its small GDS cases afresh into its own folder.
+    folder = CASES / re.sub(r"[^A-Za-z0-9_.-]", "_", request.node.name)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    return folder
+
+
 def write_gds(path, shapes, top="core"):
     layout = kdb.Layout()
     layout.dbu = 0.001
@@ -47,8 +59,8 @@ def tie(box):
     return [(ACTIV, box), (PSD, box)]
 
 
-def figures(tmp_path, shapes):
-    lines, errors = rules.measure(str(write_gds(tmp_path / "case.gds", shapes)))
+def figures(case_dir, shapes):
+    lines, errors = rules.measure(str(write_gds(case_dir / "case.gds", shapes)))
     assert errors == []
     return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
 
@@ -58,37 +70,37 @@ def run(*args):
 
 
 # LU.B
-def test_lub_passes_by_known_margin(tmp_path):
-    result = figures(tmp_path, tie((0, 0, 1, 1)) + [(ACTIV, (10, 0, 15, 1))])
+def test_lub_passes_by_known_margin(case_dir):
+    result = figures(case_dir, tie((0, 0, 1, 1)) + [(ACTIV, (10, 0, 15, 1))])
     assert result["lub_margin_um"] == pytest.approx(6.0, abs=LUB_TOLERANCE)
     assert result["lub_checked"] == 1
     assert result["lub_ties"] == 1
 
 
-def test_lub_passes_on_the_diagonal(tmp_path):
-    result = figures(tmp_path, tie((0, 0, 1, 1)) + [(ACTIV, (13, 10, 16, 13))])
+def test_lub_passes_on_the_diagonal(case_dir):
+    result = figures(case_dir, tie((0, 0, 1, 1)) + [(ACTIV, (13, 10, 16, 13))])
     assert result["lub_margin_um"] == pytest.approx(20 - math.hypot(15, 12), abs=LUB_TOLERANCE)
 
 
-def test_lub_fails_on_the_diagonal(tmp_path):
-    result = figures(tmp_path, tie((0, 0, 1, 1)) + [(ACTIV, (17, 13, 19, 17))])
+def test_lub_fails_on_the_diagonal(case_dir):
+    result = figures(case_dir, tie((0, 0, 1, 1)) + [(ACTIV, (17, 13, 19, 17))])
     assert result["lub_margin_um"] == pytest.approx(20 - math.hypot(18, 16), abs=LUB_TOLERANCE)
 
 
-def test_lub_finds_the_farthest_point_between_two_ties(tmp_path):
+def test_lub_finds_the_farthest_point_between_two_ties(case_dir):
     # The farthest point is mid-strip, not a corner of the N+.
     shapes = tie((0, 0, 1, 1)) + tie((42, 0, 43, 1)) + [(ACTIV, (2, 0, 41, 1))]
-    result = figures(tmp_path, shapes)
+    result = figures(case_dir, shapes)
     assert result["lub_margin_um"] == pytest.approx(-0.5, abs=LUB_TOLERANCE)
 
 
-def test_lub_fails_where_the_kit_would_pass(tmp_path):
+def test_lub_fails_where_the_kit_would_pass(case_dir):
     # One end of the strip is within reach of the tie, the other is 30 um away.
-    result = figures(tmp_path, tie((0, 0, 1, 1)) + [(ACTIV, (5, 0, 31, 1))])
+    result = figures(case_dir, tie((0, 0, 1, 1)) + [(ACTIV, (5, 0, 31, 1))])
     assert result["lub_margin_um"] == pytest.approx(-10.0, abs=LUB_TOLERANCE)
 
 
-def test_lub_skips_well_blocked_and_gate_areas(tmp_path):
+def test_lub_skips_well_blocked_and_gate_areas(case_dir):
     shapes = tie((0, 0, 1, 1)) + [
         (ACTIV, (5, 0, 30, 1)),
         (GATPOLY, (24, -0.5, 30, 1.5)),
@@ -99,21 +111,21 @@ def test_lub_skips_well_blocked_and_gate_areas(tmp_path):
         (ACTIV, (80, 0, 81, 1)),
         (PWELL_BLOCK, (79, -1, 82, 2)),
     ]
-    result = figures(tmp_path, shapes)
+    result = figures(case_dir, shapes)
     assert result["lub_margin_um"] == pytest.approx(-3.0, abs=LUB_TOLERANCE)
     assert result["lub_checked"] == 1
 
 
-def test_lub_without_nplus_prints_the_full_space(tmp_path):
-    result = figures(tmp_path, tie((0, 0, 1, 1)))
+def test_lub_without_nplus_prints_the_full_space(case_dir):
+    result = figures(case_dir, tie((0, 0, 1, 1)))
     assert result["lub_margin_um"] == 20.0
     assert result["lub_checked"] == 0
 
 
-def test_lub_without_a_tie_fails(tmp_path):
+def test_lub_without_a_tie_fails(case_dir):
     # P+ Activ inside NWell is no substrate tie.
     shapes = tie((0, 0, 1, 1)) + [(NWELL, (-1, -1, 2, 2)), (ACTIV, (5, 0, 6, 1)), (METAL1, (0, 0, 1, 5))]
-    result = run(write_gds(tmp_path / "case.gds", shapes))
+    result = run(write_gds(case_dir / "case.gds", shapes))
     assert result.returncode != 0
     assert "no substrate tie" in result.stderr
     assert "lub_margin_um" not in result.stdout
@@ -126,49 +138,49 @@ WIDE = (0, 0, 1, 5)
 
 @pytest.mark.parametrize("wide_first", [True, False])
 @pytest.mark.parametrize("side", ["left", "right"])
-def test_m1_wide_beside_narrow_fails(tmp_path, wide_first, side):
+def test_m1_wide_beside_narrow_fails(case_dir, wide_first, side):
     narrow = (1.2, 0, 1.36, 5) if side == "right" else (-0.36, 0, -0.2, 5)
     shapes = [(METAL1, WIDE), (METAL1, narrow)]
     if not wide_first:
         shapes.reverse()
-    result = figures(tmp_path, shapes)
+    result = figures(case_dir, shapes)
     assert result["m1_wide_margin_um"] == pytest.approx(-0.02, abs=NM)
     assert result["m1_wide_checked"] >= 1
     assert result["m1_wide_shapes"] == 1
 
 
-def test_m1_wide_passes_by_known_margin(tmp_path):
-    result = figures(tmp_path, [(METAL1, WIDE), (METAL1, (1.25, 0, 1.41, 5))])
+def test_m1_wide_passes_by_known_margin(case_dir):
+    result = figures(case_dir, [(METAL1, WIDE), (METAL1, (1.25, 0, 1.41, 5))])
     assert result["m1_wide_margin_um"] == pytest.approx(0.03, abs=NM)
 
 
-def test_m1_two_wide_lines_fail_by_known_margin(tmp_path):
-    result = figures(tmp_path, [(METAL1, WIDE), (METAL1, (1.2, 0, 2.2, 5))])
+def test_m1_two_wide_lines_fail_by_known_margin(case_dir):
+    result = figures(case_dir, [(METAL1, WIDE), (METAL1, (1.2, 0, 2.2, 5))])
     assert result["m1_wide_margin_um"] == pytest.approx(-0.02, abs=NM)
     assert result["m1_wide_shapes"] == 2
 
 
-def test_m1_notch_between_wide_arms_fails(tmp_path):
-    result = figures(tmp_path, [(METAL1, WIDE), (METAL1, (1.2, 0, 2.2, 5)), (METAL1, (0, 5, 2.2, 6))])
+def test_m1_notch_between_wide_arms_fails(case_dir):
+    result = figures(case_dir, [(METAL1, WIDE), (METAL1, (1.2, 0, 2.2, 5)), (METAL1, (0, 5, 2.2, 6))])
     assert result["m1_wide_margin_um"] == pytest.approx(-0.02, abs=NM)
     assert result["m1_wide_shapes"] == 1
 
 
-def test_m1_line_of_exactly_the_width_is_not_wide(tmp_path):
-    result = figures(tmp_path, [(METAL1, (0, 0, 0.3, 5)), (METAL1, (0.5, 0, 0.8, 5))])
+def test_m1_line_of_exactly_the_width_is_not_wide(case_dir):
+    result = figures(case_dir, [(METAL1, (0, 0, 0.3, 5)), (METAL1, (0.5, 0, 0.8, 5))])
     assert result["m1_wide_shapes"] == 0
     assert result["m1_wide_checked"] == 0
     assert result["m1_wide_margin_um"] == 1.0
 
 
-def test_m1_line_just_over_the_width_is_wide(tmp_path):
-    result = figures(tmp_path, [(METAL1, (0, 0, 0.31, 5)), (METAL1, (0.51, 0, 0.67, 5))])
+def test_m1_line_just_over_the_width_is_wide(case_dir):
+    result = figures(case_dir, [(METAL1, (0, 0, 0.31, 5)), (METAL1, (0.51, 0, 0.67, 5))])
     assert result["m1_wide_margin_um"] == pytest.approx(-0.02, abs=NM)
 
 
 @pytest.mark.parametrize("run_um, checked", [(0.99, False), (1.0, False), (1.01, True)])
-def test_m1_run_limit(tmp_path, run_um, checked):
-    result = figures(tmp_path, [(METAL1, WIDE), (METAL1, (1.2, 2, 1.36, 2 + run_um))])
+def test_m1_run_limit(case_dir, run_um, checked):
+    result = figures(case_dir, [(METAL1, WIDE), (METAL1, (1.2, 2, 1.36, 2 + run_um))])
     if checked:
         assert result["m1_wide_margin_um"] == pytest.approx(-0.02, abs=NM)
         assert result["m1_wide_checked"] >= 1
@@ -178,86 +190,86 @@ def test_m1_run_limit(tmp_path, run_um, checked):
 
 
 @pytest.mark.parametrize("layer", [METAL2, METAL3, METAL4, METAL5])
-def test_mx_wide_fails_on_every_layer(tmp_path, layer):
-    result = figures(tmp_path, [(layer, (0, 0, 0.2, 5)), (layer, (0.43, 0, 1.43, 5))])
+def test_mx_wide_fails_on_every_layer(case_dir, layer):
+    result = figures(case_dir, [(layer, (0, 0, 0.2, 5)), (layer, (0.43, 0, 1.43, 5))])
     assert result["mx_wide_margin_um"] == pytest.approx(-0.01, abs=NM)
     assert result["m1_wide_checked"] == 0
 
 
-def test_mx_wide_passes_by_known_margin(tmp_path):
-    result = figures(tmp_path, [(METAL2, (0, 0, 1, 5)), (METAL2, (1.3, 0, 1.5, 5))])
+def test_mx_wide_passes_by_known_margin(case_dir):
+    result = figures(case_dir, [(METAL2, (0, 0, 1, 5)), (METAL2, (1.3, 0, 1.5, 5))])
     assert result["mx_wide_margin_um"] == pytest.approx(0.06, abs=NM)
 
 
-def test_mx_line_of_exactly_the_width_is_not_wide(tmp_path):
-    result = figures(tmp_path, [(METAL2, (0, 0, 0.39, 5)), (METAL2, (0.6, 0, 0.8, 5))])
+def test_mx_line_of_exactly_the_width_is_not_wide(case_dir):
+    result = figures(case_dir, [(METAL2, (0, 0, 0.39, 5)), (METAL2, (0.6, 0, 0.8, 5))])
     assert result["mx_wide_shapes"] == 0
     assert result["mx_wide_margin_um"] == 1.0
 
 
-def test_mx_wide_takes_the_worst_layer(tmp_path):
+def test_mx_wide_takes_the_worst_layer(case_dir):
     shapes = [(METAL2, (0, 0, 1, 5)), (METAL2, (1.3, 0, 1.5, 5)), (METAL4, (0, 0, 1, 5)), (METAL4, (1.22, 0, 1.42, 5))]
-    result = figures(tmp_path, shapes)
+    result = figures(case_dir, shapes)
     assert result["mx_wide_margin_um"] == pytest.approx(-0.02, abs=NM)
     assert result["mx_wide_shapes"] == 2
 
 
 @pytest.mark.parametrize("layer, wide_rule", [(METAL1, "m1_wide"), (METAL5, "mx_wide")])
-def test_10um_rule_fails_by_known_margin(tmp_path, layer, wide_rule):
-    result = figures(tmp_path, [(layer, (12.5, 0, 14, 20)), (layer, (0, 0, 12, 20))])
+def test_10um_rule_fails_by_known_margin(case_dir, layer, wide_rule):
+    result = figures(case_dir, [(layer, (12.5, 0, 14, 20)), (layer, (0, 0, 12, 20))])
     assert result["mx_10um_margin_um"] == pytest.approx(-0.1, abs=NM)
     assert result["mx_10um_shapes"] == 1
     assert result[f"{wide_rule}_margin_um"] > 0
 
 
-def test_10um_rule_passes_by_known_margin(tmp_path):
-    result = figures(tmp_path, [(METAL3, (0, 0, 12, 20)), (METAL3, (12.65, 0, 14, 20))])
+def test_10um_rule_passes_by_known_margin(case_dir):
+    result = figures(case_dir, [(METAL3, (0, 0, 12, 20)), (METAL3, (12.65, 0, 14, 20))])
     assert result["mx_10um_margin_um"] == pytest.approx(0.05, abs=NM)
 
 
-def test_10um_rule_needs_a_run_over_10um(tmp_path):
-    result = figures(tmp_path, [(METAL1, (0, 0, 12, 20)), (METAL1, (12.5, 5, 14, 14.99))])
+def test_10um_rule_needs_a_run_over_10um(case_dir):
+    result = figures(case_dir, [(METAL1, (0, 0, 12, 20)), (METAL1, (12.5, 5, 14, 14.99))])
     assert result["mx_10um_checked"] == 0
     assert result["mx_10um_margin_um"] == 1.0
     assert result["m1_wide_margin_um"] == pytest.approx(0.28, abs=NM)
 
 
-def test_10um_rule_needs_a_line_over_10um(tmp_path):
-    result = figures(tmp_path, [(METAL1, (0, 0, 10, 20)), (METAL1, (10.5, 0, 12, 20))])
+def test_10um_rule_needs_a_line_over_10um(case_dir):
+    result = figures(case_dir, [(METAL1, (0, 0, 10, 20)), (METAL1, (10.5, 0, 12, 20))])
     assert result["mx_10um_shapes"] == 0
     assert result["mx_10um_margin_um"] == 1.0
 
 
 @pytest.mark.parametrize("wide_first", [True, False])
-def test_tm2_wide_fails_by_known_margin(tmp_path, wide_first):
+def test_tm2_wide_fails_by_known_margin(case_dir, wide_first):
     shapes = [(TOPMETAL2, (0, 0, 6, 60)), (TOPMETAL2, (10.5, 0, 12.5, 60))]
     if not wide_first:
         shapes.reverse()
-    result = figures(tmp_path, shapes)
+    result = figures(case_dir, shapes)
     assert result["tm2_wide_margin_um"] == pytest.approx(-0.5, abs=NM)
 
 
-def test_tm2_wide_passes_by_known_margin(tmp_path):
-    result = figures(tmp_path, [(TOPMETAL2, (0, 0, 6, 60)), (TOPMETAL2, (-11.2, 0, -5.2, 60))])
+def test_tm2_wide_passes_by_known_margin(case_dir):
+    result = figures(case_dir, [(TOPMETAL2, (0, 0, 6, 60)), (TOPMETAL2, (-11.2, 0, -5.2, 60))])
     assert result["tm2_wide_margin_um"] == pytest.approx(0.2, abs=NM)
     assert result["tm2_wide_shapes"] == 2
 
 
-def test_tm2_run_under_50um_is_not_checked(tmp_path):
-    result = figures(tmp_path, [(TOPMETAL2, (0, 0, 6, 60)), (TOPMETAL2, (10.5, 0, 12.5, 49.9))])
+def test_tm2_run_under_50um_is_not_checked(case_dir):
+    result = figures(case_dir, [(TOPMETAL2, (0, 0, 6, 60)), (TOPMETAL2, (10.5, 0, 12.5, 49.9))])
     assert result["tm2_wide_checked"] == 0
     assert result["tm2_wide_margin_um"] == 5.0
 
 
-def test_tm2_inductor_is_not_a_wide_line(tmp_path):
+def test_tm2_inductor_is_not_a_wide_line(case_dir):
     shapes = [(TOPMETAL2, (0, 0, 6, 60)), (TOPMETAL2, (10.5, 0, 12.5, 60)), (IND, (-1, -1, 7, 61))]
-    result = figures(tmp_path, shapes)
+    result = figures(case_dir, shapes)
     assert result["tm2_wide_shapes"] == 0
     assert result["tm2_wide_margin_um"] == 5.0
 
 
-def test_empty_rules_print_their_reach(tmp_path):
-    result = figures(tmp_path, [(METAL1, (0, 0, 0.16, 5))])
+def test_empty_rules_print_their_reach(case_dir):
+    result = figures(case_dir, [(METAL1, (0, 0, 0.16, 5))])
     assert result == {
         "lub_margin_um": 20.0,
         "lub_checked": 0,
@@ -278,8 +290,8 @@ def test_empty_rules_print_their_reach(tmp_path):
 
 
 # COMMAND LINE
-def test_command_line_prints_every_figure(tmp_path):
-    path = write_gds(tmp_path / "case.gds", tie((0, 0, 1, 1)) + [(ACTIV, (10, 0, 15, 1)), (METAL1, WIDE)])
+def test_command_line_prints_every_figure(case_dir):
+    path = write_gds(case_dir / "case.gds", tie((0, 0, 1, 1)) + [(ACTIV, (10, 0, 15, 1)), (METAL1, WIDE)])
     result = run(path)
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
@@ -288,20 +300,20 @@ def test_command_line_prints_every_figure(tmp_path):
     assert "m1_wide_checked" in names
 
 
-def test_command_line_takes_a_top_cell(tmp_path):
+def test_command_line_takes_a_top_cell(case_dir):
     layout = kdb.Layout()
     layout.dbu = 0.001
     for name in ("core", "spare"):
         layout.create_cell(name).shapes(layout.layer(*METAL1)).insert(kdb.DBox(0, 0, 1, 5))
-    path = tmp_path / "two.gds"
+    path = case_dir / "two.gds"
     layout.write(str(path))
     assert run(path).returncode != 0
     assert run(path, "core").returncode == 0
     assert run(path, "nocell").returncode != 0
 
 
-def test_missing_file_fails(tmp_path):
-    result = run(tmp_path / "absent.gds")
+def test_missing_file_fails(case_dir):
+    result = run(case_dir / "absent.gds")
     assert result.returncode != 0
     assert "absent.gds" in result.stderr
     assert result.stdout == ""
@@ -312,8 +324,8 @@ def test_missing_file_fails(tmp_path):
     [b"", b"not a layout\n", bytes(range(256)) * 4, b"\x00\x06\x00\x02\x02\x58\x00\x1c\x01\x02"],
     ids=["empty", "text", "noise", "truncated"],
 )
-def test_garbled_file_fails(tmp_path, content):
-    path = tmp_path / "garbled.gds"
+def test_garbled_file_fails(case_dir, content):
+    path = case_dir / "garbled.gds"
     path.write_bytes(content)
     result = run(path)
     assert result.returncode != 0
@@ -321,8 +333,8 @@ def test_garbled_file_fails(tmp_path, content):
     assert result.stdout == ""
 
 
-def test_layout_without_top_cell_fails(tmp_path):
-    path = tmp_path / "blank.gds"
+def test_layout_without_top_cell_fails(case_dir):
+    path = case_dir / "blank.gds"
     kdb.Layout().write(str(path))
     result = run(path)
     assert result.returncode != 0
@@ -342,18 +354,18 @@ def labelled_gds(path, labels):
     return path
 
 
-def test_netlist_ports_all_labelled(tmp_path):
-    gds = labelled_gds(tmp_path / "core.gds", ["vdd", "vss", "a"])
-    netlist = tmp_path / "core.spice"
+def test_netlist_ports_all_labelled(case_dir):
+    gds = labelled_gds(case_dir / "core.gds", ["vdd", "vss", "a"])
+    netlist = case_dir / "core.spice"
     netlist.write_text("* extracted\n.subckt core vdd vss a\n.ends\n")
     result = run(gds, "core", "--netlist", netlist)
     assert result.returncode == 0
     assert "ports_labelled = 3" in result.stdout
 
 
-def test_netlist_port_without_label_fails(tmp_path):
-    gds = labelled_gds(tmp_path / "core.gds", ["vdd", "vss"])
-    netlist = tmp_path / "core.spice"
+def test_netlist_port_without_label_fails(case_dir):
+    gds = labelled_gds(case_dir / "core.gds", ["vdd", "vss"])
+    netlist = case_dir / "core.spice"
     netlist.write_text(".SUBCKT core vdd vss a\n.ends\n")
     result = run(gds, "core", "--netlist", netlist)
     assert result.returncode == 1
@@ -361,9 +373,9 @@ def test_netlist_port_without_label_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text", [None, ".subckt other vdd vss\n.ends\n"])
-def test_netlist_missing_or_without_the_cell_fails(tmp_path, text):
-    gds = labelled_gds(tmp_path / "core.gds", ["vdd", "vss"])
-    netlist = tmp_path / "core.spice"
+def test_netlist_missing_or_without_the_cell_fails(case_dir, text):
+    gds = labelled_gds(case_dir / "core.gds", ["vdd", "vss"])
+    netlist = case_dir / "core.spice"
     if text is not None:
         netlist.write_text(text)
     result = run(gds, "core", "--netlist", netlist)
