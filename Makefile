@@ -9,7 +9,7 @@ XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memor
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists schematics layout layout-plot test pytest signoff ratio-table window crossings clean
+.PHONY: all netlists schematics layout layout-plot model test pytest signoff ratio-table window crossings thd-amplitude load-step zero-settling datasheet clean
 
 # The whole compensator at tt, R at every code.
 all: netlists
@@ -47,13 +47,20 @@ layout-plot: doc/core_layout.png
 doc/core_layout.png: build/layout/core.gds layout/plot.py
 	python3 layout/plot.py $< $(PDK_ROOT)/ihp-sg13g2 $@
 
+# BEHAVIOURAL MODEL
+model: build/model/begonia.osdi
+
+build/model/begonia.osdi: model/begonia.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 test: pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
 
 # Each configuration runs whole. OPEN and PASS exit 0, FAIL and ERROR do not.
-signoff: netlists schematics layout
+signoff: netlists schematics layout model
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || exit 1; \
@@ -78,6 +85,49 @@ window: netlists
 	$(RECORDS) window --corner tt,ss_hot,ss_cold,ss_hot_fastpassive,ff_cold_slowpassive --at code=1,15 \
 	  --out build/records/window -j 4 | tee build/records/$@.log
 	$(RECORD) "Terminal window around zref" "make window" doc/records/window.rst
+
+# THD against amplitude, the buck's load step and node zero's settling, on
+# the model fitted at each corner by the model bench. A corner whose fit
+# failed is written into the record as a failure.
+MODEL_RECORD = python3 meas/model_records.py
+model_run = $(foreach corner,$(2),--run $(corner)=build/records/$(1)/spec/model/$(corner))
+
+thd-amplitude: netlists layout model
+	mkdir -p build/records doc/records
+	-$(RECORDS) model --corner tt,ff_cold_slowpassive --out build/records/$@ -j 2 | tee build/records/$@.log
+	$(MODEL_RECORD) thd doc/records/thd_amplitude.rst $(call model_run,$@,tt ff_cold_slowpassive) --command "make $@"
+
+load-step: netlists layout model
+	mkdir -p build/records doc/records
+	-$(RECORDS) model --corner tt,ss_hot,ff_cold --out build/records/$@ -j 3 | tee build/records/$@.log
+	$(MODEL_RECORD) load-step doc/records/load_step.rst $(call model_run,$@,tt ss_hot ff_cold) \
+	  --command "make $@" --plot doc/load_step.png
+
+zero-settling: netlists layout model
+	mkdir -p build/records doc/records
+	-$(RECORDS) model --corner tt,ss_hot,ff_cold --out build/records/$@ -j 3 | tee build/records/$@.log
+	$(MODEL_RECORD) settling doc/records/zero_settling.rst $(call model_run,$@,tt ss_hot ff_cold) --command "make $@"
+
+# DATASHEET
+# Plots for the documents, from benches run into build/datasheet. The sims'
+# verdicts are ignored, because --corner also puts rows meant for tt alone
+# (ratio_table) on the other corners. plots.py fails on any run that left no
+# value or waveform.
+DATASHEET := signoff sim signoff/begonia.toml
+
+datasheet: netlists layout model
+	mkdir -p build/datasheet
+	-$(DATASHEET) model --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_fastpassive,ff_cold_slowpassive -j 3 \
+	  --out build/datasheet/model | tee build/datasheet/model.log
+	-$(DATASHEET) ratio --corner tt,ss_hot,ss_cold,ff_cold --at code=1,15 -j 3 \
+	  --out build/datasheet/ratio | tee build/datasheet/ratio.log
+	-$(DATASHEET) thd --corner tt -j 3 --out build/datasheet/thd | tee build/datasheet/thd.log
+	-$(DATASHEET) flat --corner ss_hot,tt --at code=1 -j 3 --out build/datasheet/flat | tee build/datasheet/flat.log
+	-$(DATASHEET) amplifier --corner tt --at code=1 -j 3 \
+	  --out build/datasheet/amplifier | tee build/datasheet/amplifier.log
+	-$(DATASHEET) startup --corner tt --at code=1 --at temp=27 --at vdd=2.7 -j 3 \
+	  --out build/datasheet/startup | tee build/datasheet/startup.log
+	python3 meas/plots.py build/datasheet doc
 
 # The shortest bench of each block at the crossings, each corner at its own
 # temperature and supply. A missed row is recorded like any other figure, so

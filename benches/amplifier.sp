@@ -49,6 +49,7 @@ if alive
   let loop = -v(comp) / v(fb)
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)
+  wrdata loop.dat loop_db loop_deg
   let gain_db = loop_db[0]
   echo "gain_db = $&gain_db"
 

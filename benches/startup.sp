@@ -46,6 +46,7 @@ if alive
     set $node = "$&level"
   end
   tran 20n 300u 0 50n uic
+  wrdata startup.dat v(vdd) v(xdut.xbias.rb) v(xdut.iref) v(xdut.xcore.vc) v(xdut.xcore.pref) v(xdut.xcore.vcas) v(xdut.zref)
 
   * Error of each bias node against the running state. Gate voltages of the
   * PMOS references are taken from vdd.

@@ -11,8 +11,8 @@ more by reading and arithmetic (cases 17 to 21). Case 22 came from the first
 extraction of the drawn core. Each fault is listed with its
 failing case, the fix taken in the plan or the circuit, and the row or run
 that covers it. Rows are those of signoff/begonia.toml; a run named "make
-window" or "make crossings" is recorded in doc/records/ and is not part of
-CI.
+window", "make crossings" or another make target is recorded in doc/records/
+and is not part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -157,8 +157,9 @@ CI.
      - moderate
      - The settling of zero is printed beside the start-up figure and the
        datasheet states the limit. The model carries the current limit.
-     - startup bench, figure zero_settle_us; step bench; the datasheet and
-       the model are not built yet and stand in signoff/pending
+     - startup bench, figure zero_settle_us; step bench; the model's
+       current limit, the record of make zero-settling and the datasheet's
+       large-signal table
    * - 17
      - After the reorder the function bench had no way to read the
        resistor's current: zref is internal, most of comp's current is the
@@ -201,7 +202,8 @@ CI.
      - 2 I0(code)/gm is stated per code in the datasheet and the model
        carries the limit. An output-current limit tied to I0 is a later
        mode.
-     - the datasheet and the model, not built yet (signoff/pending)
+     - the datasheet's large-signal table (make zero-settling) and the
+       record of make load-step, where the resistor reaches its limit
    * - 22
      - The plan left about 0.5 dB of the flatness row on the schematic, with
        wire loads estimated at 20 fF on each terminal and 35 fF on each tail

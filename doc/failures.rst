@@ -224,3 +224,40 @@ Testbenches
   `bash .ci/run` took 26 minutes, 12 of them in the ratio runs. R from the
   AC point reads 0.04 % below the old plus and minus 10 mV sweep at code 1,
   and the table of tt values was made again the same way.
+
+Behavioural model
+-----------------
+
+* **Warnings read as failures.** The first model bench refused any log line
+  with "singular matrix", which ngspice prints on the way into gmin stepping
+  each time the temperature changes, although the solve then succeeds. The
+  bench now fails on errors, aborted runs and missing or garbled output
+  files only.
+* **Bench too slow.** Each change of code or temperature made ngspice solve a
+  fresh operating point of the extracted core (about 3 s), and the first
+  bench took 2.5 minutes per corner. Stepping the code as a DC source through
+  behavioural bit drivers was no faster, at 2.7 s per code. A temperature step
+  inside a DC sweep continues from the last solution in about 0.4 s, so the
+  bench now makes one sweep per code with the temperature nested, and takes
+  70 s per corner.
+* **Current limit out of reach.** The large-signal sweep of +-0.3 V did not
+  reach the limit at ss_hot. Past about 0.4 V above zref at 2.7 V a device at
+  the window's edge conducts and the current rises again
+  (ss_hot_fastpassive), so the sweep is now +-0.45 V and the fit stops where
+  the conductance starts to rise.
+* **tanh overstated 2 I0.** A tanh limit, the weak-inversion shape, put Ilim
+  5 to 11 % above the plateau of the moderately inverted pairs. The model now
+  limits as u/(1 + \|u\|^n)^(1/n) with a fitted n (4 to 6), and Ilim lands
+  within 1 % of the plateau.
+* **Output range at the wrong end.** The amplifier's range was first taken
+  where its current fell to half of its largest value, but the sourcing
+  current is largest with the output near ground, so the top of the range
+  read 0.2 V. The reference is now the current at vdd/2.
+* **Kit variable from the caller.** The bench's ngspice runs read the kit's
+  .spiceinit, which loads its OSDI models through PDK, and a PDK left over
+  from another setup in the calling shell made them fail. The bench sets
+  PDK=ihp-sg13g2 for its own runs.
+* **Settling start overridden.** The first zero-settling record put node zero
+  at its start with .ic while comp was held by a source, and at t = 0 the
+  source kicked zero through Cz by the comp level. The start is now set as
+  the initial voltage of Cz.

@@ -1,0 +1,795 @@
+Begonia-Zero datasheet
+======================
+
+Begonia-Zero is the type-II compensator of a current-mode buck controller,
+on IHP SG13G2 with sg13_hv devices and one supply of 2.7 to 3.6 V. A
+transconductance error amplifier compares the divided output fb with the
+reference ref and drives comp. From comp, Cz (20 pF of cap_cmim) runs to the
+node zero, and a floating resistor R runs from zero to zref, a level held by
+its own buffer. The compensator's impedance at comp is then
+
+    Zc(s) = (1 + s R Cz) / (s Cz)
+
+in parallel with the amplifier's output resistance and whatever capacitance
+the controller puts on comp (the PWM comparator and a high-frequency pole
+capacitor Cp, 2 pF in our benches). The zero sits at 1/(2 pi R Cz). Four
+static code pins set R from about 160 kOhm at code 1 (zero at 50 kHz) to
+41 kOhm at code 15 (194 kHz), so one controller can serve several inductor
+and capacitor choices. Code 0 opens the resistor.
+
+R is the 1/gm of two NMOS differential pairs with rppd source degeneration,
+biased by a current I0 from a constant-gm beta multiplier on an rppd
+resistor Rb. gm then follows 1/Rb, and R/Rb holds within 8 % over process,
+supply and temperature. The amplifier takes its tail from the same bias, so
+the mid-band gain gm R of the compensator holds as well.
+
+We use it in a buck as follows:
+
+* ref is the controller's reference (0.6 to 1.2 V) and fb is the output
+  divider's tap.
+* comp feeds the PWM comparator. Its DC level sets the peak inductor current
+  and may sit anywhere from 0.5 V to vdd - 0.5 V.
+* The code is chosen with the output filter, so that the zero lies below the
+  loop's crossover. An example is given under Buck loop.
+
+Pins
+----
+
+The IP is the subcircuit compensator (spice/compensator.spice). Cz is
+inside. Cp is the user's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+   * - vdd
+     - supply
+     - 2.7 to 3.6 V
+   * - vss
+     - supply
+     - ground, also the substrate
+   * - ref
+     - input
+     - reference of the error amplifier, 0.6 to 1.2 V
+   * - fb
+     - input
+     - feedback from the output divider
+   * - comp
+     - output
+     - amplifier output and top of Cz, 0.5 V to vdd - 0.5 V
+   * - code0 to code3
+     - input
+     - static CMOS levels on vdd, code0 is the least significant bit
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+     - notes
+   * - supply vdd
+     - 2.7 to 3.6 V
+     -
+   * - temperature
+     - -40 to 125 C
+     -
+   * - ref
+     - 0.6 to 1.2 V
+     - PMOS input pair, gain and phase margin rows at 0.6, 0.8 and 1.2 V
+   * - comp
+     - 0.5 V to vdd - 0.5 V
+     - DC gain of 60 dB or more across this range
+   * - zero against zref
+     - see below
+     - the resistor's terminal window
+   * - code
+     - 0 to 15
+     - static, 0 opens the resistor
+
+zref sits between 1.69 V (fast transistors, cold) and 2.19 V (slow
+transistors, hot, fast rppd), and the resistor's terminals must stay within a
+window around it. In normal operation no DC current flows through Cz, so zero
+sits at zref and only the signal (at most 2 I0 R, see below) moves it. The
+window was swept on the schematic by ``make window`` (Terminal window around
+zref, in the records): at least 100 mV below and 50 mV above zref at code 15
+on ss_hot_fastpassive, the narrowest case, and 250 mV or more on both sides
+at every other corner and code recorded. Past the window the resistor leaves
+its law but conducts no more than its limit.
+
+Code table
+----------
+
+R between the terminals at every code, small signal, from the model bench on
+the extracted core (run M below). The typical column is at tt and 27 C. The
+spread is the least and greatest value over the six corners, each at its own
+temperature and supply. The zero is 1/(2 pi R Cz) with Cz at its nominal
+20 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - R at tt, kOhm
+     - least, kOhm
+     - greatest, kOhm
+     - zero at tt, kHz
+   * - 1
+     - 158.5
+     - 141.3
+     - 176.1
+     - 50.2
+   * - 2
+     - 107.4
+     - 96.1
+     - 120.0
+     - 74.1
+   * - 3
+     - 86.6
+     - 77.2
+     - 97.3
+     - 91.9
+   * - 4
+     - 74.7
+     - 66.4
+     - 84.4
+     - 106.5
+   * - 5
+     - 66.9
+     - 59.3
+     - 75.8
+     - 118.9
+   * - 6
+     - 61.3
+     - 54.2
+     - 69.7
+     - 129.9
+   * - 7
+     - 57.0
+     - 50.3
+     - 65.0
+     - 139.6
+   * - 8
+     - 53.6
+     - 47.2
+     - 61.4
+     - 148.5
+   * - 9
+     - 50.8
+     - 44.6
+     - 58.3
+     - 156.6
+   * - 10
+     - 48.5
+     - 42.5
+     - 55.8
+     - 164.0
+   * - 11
+     - 46.6
+     - 40.7
+     - 53.7
+     - 170.9
+   * - 12
+     - 44.9
+     - 39.2
+     - 51.8
+     - 177.4
+   * - 13
+     - 43.4
+     - 37.9
+     - 50.2
+     - 183.4
+   * - 14
+     - 42.1
+     - 36.7
+     - 48.8
+     - 189.1
+   * - 15
+     - 40.9
+     - 35.6
+     - 47.6
+     - 194.4
+
+The spread follows the kit's rppd corners, which R tracks by design. The
+ratio row judges R/Rb, which takes Rb's spread out.
+
+.. image:: r_code.png
+
+Runs
+----
+
+Every figure below names one of these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - what was run
+   * - CI
+     - ``bash .ci/run`` on a clean clone of commit 2b37a62 with an empty
+       HOME (2026-12-25), which ran ``signoff run`` on signoff/begonia.toml
+       and signoff/core.toml. Verdicts SIGNOFF OPEN and SIGNOFF PASS. The
+       circuits, layout and benches of every row below except the model
+       rows are unchanged since.
+   * - M
+     - ``signoff sim signoff/begonia.toml model --corner
+       tt,ss_hot,ss_cold,ff_cold,ss_hot_fastpassive,ff_cold_slowpassive -j 6``
+       on this tree
+   * - D
+     - ``make datasheet`` on this tree, which runs the model, ratio, thd,
+       flat, amplifier and startup benches with ``signoff sim`` and draws
+       the plots
+   * - records
+     - the make targets named in Records, on this tree
+
+Electrical characteristics
+--------------------------
+
+Every row of signoff/begonia.toml and signoff/core.toml. Source says what was
+simulated: "extracted" is the drawn core from its Magic extraction with the
+other blocks from their schematics, "model" is model/begonia.va as fitted by
+the model bench. The worst figure is over every corner and condition that the
+row names. The first thirteen rows are the specification's, the last two of
+them stretch rows that gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 24 9 9
+
+   * - row
+     - limit
+     - worst
+     - where
+     - source
+     - run
+   * - ratio: R/Rb within 8 % of its tt value
+     - 8 %
+     - 4.72 %
+     - ss_hot_fastpassive, code 15, 125 C, 3.3 V
+     - extracted
+     - CI
+   * - offset: zero-current voltage, mean and 3 sigma of 30 samples
+     - 8 mV
+     - 6.61 mV
+     - tt, code 15
+     - extracted
+     - CI
+   * - linearity: THD at 60 mV peak, 100 kHz
+     - 1 %
+     - 0.652 %
+     - ff_cold_slowpassive, code 1
+     - extracted
+     - CI
+   * - flatness: \|Z\| within 1 dB up to 1 MHz, code 1
+     - 1 dB
+     - 0.772 dB
+     - ss_hot
+     - extracted
+     - CI
+   * - gain: amplifier DC gain, loaded
+     - 60 dB min
+     - 81.0 dB
+     - ff_cold, code 0
+     - extracted
+     - CI
+   * - phase_margin: follower, loaded
+     - 55 deg min
+     - 76.7 deg
+     - ff_cold, code 0
+     - extracted
+     - CI
+   * - startup: bias within 1 % after a 10 us ramp
+     - 20 us
+     - 6.85 us
+     - ss_hot, -40 C, 2.7 V
+     - extracted
+     - CI
+   * - power: supply current at code 15
+     - 120 uA
+     - 104.2 uA
+     - tt
+     - extracted
+     - CI
+   * - function_typical: R at code 1 in the compensator
+     - 152 to 168 kOhm
+     - 158.5 kOhm
+     - tt
+     - extracted
+     - CI
+   * - function: R1/R15 in the compensator
+     - 3.5 to 4.3
+     - 3.66
+     - ss_hot_fastpassive
+     - extracted
+     - CI
+   * - model: model R against the transistors, every code
+     - 3 %
+     - 0.265 %
+     - ff_cold_slowpassive, code 2, 125 C
+     - model and extracted
+     - M
+   * - linearity_120mv (stretch): THD at 120 mV peak
+     - 1 %
+     - 2.68 % (missed)
+     - ff_cold_slowpassive, code 1
+     - extracted
+     - CI
+   * - buck_loop (stretch): phase margin of the buck loop
+     - 45 deg min
+     - 50.7 deg
+     - ss_hot_fastpassive
+     - model
+     - M
+   * - ratio_table: R/Rb at tt against the committed table
+     - 0.2 %
+     - 0 %
+     - tt, 27 C, 3.3 V
+     - extracted
+     - CI
+   * - tail headroom at code 15
+     - 0.3 V min
+     - 0.394 V
+     - ff_cold
+     - extracted
+     - CI
+   * - PMOS source headroom at code 15
+     - 0.3 V min
+     - 0.505 V
+     - ss_hot_fastpassive
+     - extracted
+     - CI
+   * - function bench read on a kit rppd
+     - 0.5 %
+     - 0.0002 %
+     - ff_cold
+     - extracted
+     - CI
+   * - gain at ref 0.6 V
+     - 60 dB min
+     - 78.7 dB
+     - ff_cold
+     - extracted
+     - CI
+   * - phase margin at ref 0.6 V
+     - 55 deg min
+     - 76.7 deg
+     - ff_cold
+     - extracted
+     - CI
+   * - gain at ref 1.2 V
+     - 60 dB min
+     - 82.9 dB
+     - ss_hot
+     - extracted
+     - CI
+   * - phase margin at ref 1.2 V
+     - 55 deg min
+     - 76.8 deg
+     - ff_cold
+     - extracted
+     - CI
+   * - gain with comp at 0.5 V
+     - 60 dB min
+     - 75.3 dB
+     - ss_hot_fastpassive
+     - extracted
+     - CI
+   * - gain with comp at vdd - 0.5 V
+     - 60 dB min
+     - 67.0 dB
+     - ff_cold
+     - extracted
+     - CI
+   * - zref output impedance at 1 MHz
+     - 400 Ohm
+     - 384 Ohm
+     - ss_hot, code 1
+     - extracted
+     - CI
+   * - zref loop phase margin
+     - 55 deg min
+     - 57.6 deg
+     - ss_hot_fastpassive, code 1
+     - extracted
+     - CI
+   * - zref move during a 1 V comp step, code 15
+     - 25 mV
+     - 3.13 mV
+     - ss_hot
+     - extracted
+     - CI
+   * - offset against the 6.5 mV budget
+     - 6.5 mV
+     - 6.61 mV (missed)
+     - tt, code 15
+     - extracted
+     - CI
+   * - THD at 60 mV against the 0.8 % budget
+     - 0.8 %
+     - 0.652 %
+     - ff_cold_slowpassive, code 1
+     - extracted
+     - CI
+   * - bias settling against the 8 us budget
+     - 8 us
+     - 7.35 us
+     - ss_hot, code 15, 125 C
+     - extracted
+     - CI
+   * - supply current against the 108 uA budget
+     - 108 uA
+     - 104.2 uA
+     - tt, code 15
+     - extracted
+     - CI
+   * - current at code 0 with 60 mV across
+     - 1 nA
+     - 0.205 nA
+     - ss_hot_fastpassive
+     - extracted
+     - CI
+   * - core alone: R at code 1, terminals at 1.9 V
+     - 128 to 192 kOhm
+     - 141.5 kOhm
+     - ff_cold
+     - extracted
+     - CI
+   * - core GDS: LU.b margin (own script)
+     - 0 um min
+     - 3.83 um
+     - drawn core
+     - layout
+     - CI
+   * - core GDS: wide-metal spacing margins (own script)
+     - 0 um min
+     - 0.76 um (Metal2 to 5)
+     - drawn core
+     - layout
+     - CI
+
+Two rows stay open. The offset against the plan's 6.5 mV budget reads
+6.61 mV, within the specification's 8 mV (see Design failures, Offset and
+linearity). THD at 120 mV is a stretch row and reads 2.68 % at the fast, cold
+corner with slow rppd, because THD grows as the square of the amplitude over
+2 I0 R and 1 % at 60 mV leaves no room for 120 mV at code 1.
+
+Core sign-off (signoff/core.toml, run CI): zero DRC errors in the kit's deck,
+an LVS match, and the planted layout fault caught by LVS.
+
+Large-signal limits
+-------------------
+
+The resistor carries at most 2 I0 per code, the current steered by its
+tails. Above the zero the amplifier's output current flows through R, so the
+resistor limits once gm times the error at fb passes 2 I0. Beyond that the
+surplus charges Cp alone and zero recovers at 2 I0/Cz. The figures are from
+``make zero-settling`` (record Node zero settling and large-signal limits),
+model fitted at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - 2 I0, uA
+     - error at fb where R limits (2 I0 / gm), mV
+     - zero settling from ground, us
+     - zero settling from vdd, us
+   * - 1
+     - 1.27
+     - 16.9
+     - 36.1
+     - 29.6
+   * - 2
+     - 2.54
+     - 33.8
+     - 19.9
+     - 16.7
+   * - 3
+     - 3.82
+     - 50.7
+     - 14.3
+     - 12.2
+   * - 4
+     - 5.09
+     - 67.6
+     - 11.5
+     - 9.9
+   * - 5
+     - 6.36
+     - 84.5
+     - 9.8
+     - 8.5
+   * - 6
+     - 7.63
+     - 101.4
+     - 8.5
+     - 7.5
+   * - 7
+     - 8.90
+     - 118.3
+     - 7.7
+     - 6.8
+   * - 8
+     - 10.18
+     - 135.2
+     - 7.0
+     - 6.2
+   * - 9
+     - 11.45
+     - 152.1
+     - 6.5
+     - 5.8
+   * - 10
+     - 12.72
+     - 169.0
+     - 6.2
+     - 5.5
+   * - 11
+     - 13.99
+     - 185.9
+     - 5.8
+     - 5.1
+   * - 12
+     - 15.27
+     - 202.8
+     - 5.5
+     - 4.9
+   * - 13
+     - 16.54
+     - 219.7
+     - 5.2
+     - 4.7
+   * - 14
+     - 17.81
+     - 236.7
+     - 5.0
+     - 4.5
+   * - 15
+     - 19.08
+     - 253.6
+     - 4.9
+     - 4.4
+
+2 I0 scales with the code, since every branch of the mirror steps I0. From
+code 4 up, 2 I0 exceeds the most that the amplifier itself can deliver
+(imax, 4.25 uA at tt), so there the amplifier limits first and the resistor
+never reaches its own limit. Across the corners 2 I0 at code 1 runs from 0.89 uA (ff_cold_slowpassive) to 2.24 uA
+(ss_hot_fastpassive), and gm from 66 to 89 uS.
+
+Node zero settles after power-up from ground, and after code 0, where the
+resistor is open and zero drifts, from anywhere between the rails. It slews
+Cz at 2 I0 and then settles with R Cz (3.2 us at code 1). The times are to
+within 10 mV of the final value with comp held still. In a closed loop the
+controller's soft-start usually outlasts them. The record holds ss_hot and
+ff_cold as well, and the longest is 36.9 us (code 1, ss_hot, from ground).
+
+Behavioural model
+-----------------
+
+model/begonia.va is compiled by OpenVAF (``make model``) into
+build/model/begonia.osdi. It is continuous-time only and holds three modules:
+
+* begonia_r(a, b): R(code, T) = Rs(T) + Rk(T) code^-p(T), each of Rs, Rk and p
+  a cubic in t = (T - 27 C)/100 C. The current is
+  I = code Ilim1 u / (1 + \|u\|^n)^(1/n), with u = x + c3 x^3 exp(-x^2) and
+  x = V/(R code Ilim1). c3 sets the cubic term that makes the THD, and n sets
+  how abruptly the current limits at 2 I0.
+* begonia_zref(zref): a level vz behind zout.
+* begonia_amp(inp, inn, out): gm into one pole fp, limited to imax by tanh,
+  an output resistance ro to vmid, and soft clamps at vlo and vhi.
+
+The model bench (benches/model.py) fits every parameter at each corner from
+transistor runs that it makes itself, with the extracted core. R is read at
++1 and -1 mV at every code and at six temperatures from -40 C to at least
+125 C that include the corner's own. The code law is solved through codes 1,
+4 and 15 at each temperature, and Rs, Rk and p are fitted as cubics in
+temperature. The current limit, c3 and n come from a sweep of +-0.45 V at
+code 1, cut where the terminal window ends. The amplifier's gm, imax, ro, fp
+and output range come from runs with its output held. The model's R is then
+compared with the transistors at all 15 codes and six temperatures, and the
+worst error is the model row. A weight error in the mirror shows there,
+because the code law assumes binary weights: the planted fault unit_weight
+(7 units in place of 8 on bit 2 of tails A and B) reads 6.56 % at tt and
+6.56 % at ss_cold.
+
+Parameters fitted in run M, at 27 C for tt and at each corner's own
+temperature otherwise:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - R code 1, kOhm
+     - 2 I0 code 1, uA
+     - c3
+     - n
+     - gm, uS
+     - imax, uA
+     - ro, MOhm
+     - fp, MHz
+     - vz, V
+     - zout, Ohm
+     - worst R error, %
+   * - tt
+     - 158.5
+     - 1.27
+     - -0.22
+     - 5.3
+     - 75.3
+     - 4.25
+     - 217
+     - 40.7
+     - 1.857
+     - 43
+     - 0.207
+   * - ss_hot
+     - 176.1
+     - 1.48
+     - -0.20
+     - 4.8
+     - 66.2
+     - 4.66
+     - 222
+     - 35.7
+     - 2.102
+     - 55
+     - 0.229
+   * - ss_cold
+     - 175.4
+     - 0.95
+     - -0.23
+     - 5.5
+     - 69.2
+     - 3.28
+     - 222
+     - 36.9
+     - 1.864
+     - 47
+     - 0.230
+   * - ff_cold
+     - 142.1
+     - 1.24
+     - -0.23
+     - 5.6
+     - 89.0
+     - 4.33
+     - 191
+     - 46.7
+     - 1.690
+     - 37
+     - 0.181
+   * - ss_hot_fastpassive
+     - 141.3
+     - 2.24
+     - -0.18
+     - 4.1
+     - 88.4
+     - 6.62
+     - 188
+     - 45.9
+     - 2.192
+     - 46
+     - 0.154
+   * - ff_cold_slowpassive
+     - 174.4
+     - 0.89
+     - -0.23
+     - 5.4
+     - 68.9
+     - 3.15
+     - 239
+     - 37.0
+     - 1.697
+     - 46
+     - 0.265
+
+The amplifier's output range, where the current it can deliver at vdd/2
+halves, reaches from 0.03 to 0.07 V up to within 0.07 V of vdd at every
+corner. The gain rows hold it to 60 dB between 0.5 V and vdd - 0.5 V. The
+model carries no dependence of R on the terminal common mode. That is
+recorded on the transistors by ``make window``.
+
+Buck loop
+---------
+
+The stretch row closes an averaged current-mode buck around the model
+(benches/model/buck.sp), at each corner with that corner's fit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - value
+   * - input, output
+     - 5 V to 1.8 V, switching at 2 MHz (the averaged model carries no
+       sampling)
+   * - inductor
+     - 1 uH
+   * - output capacitor
+     - 10 uF
+   * - load
+     - 1.8 Ohm (1 A)
+   * - PWM gain
+     - duty = (comp - 1.0 V - 0.5 Ohm x iL) / 0.5 V, limited to 0 to 1
+   * - divider
+     - 200 kOhm over 100 kOhm to ref = 0.6 V
+   * - compensator
+     - code 1, Cz = 20 pF, Cp = 2 pF
+
+The loop is broken for AC between the divider and fb. It crosses over at 116
+to 128 kHz with the zero at 45 to 56 kHz, and the phase margin is 50.7 to
+53.0 deg over the six corners (run M), against the stretch row's 45 deg. The
+inner current loop's own bandwidth (about 800 kHz with this sense gain and
+ramp) and Cp's pole at 1/(2 pi R Cp) take most of the phase. The margin on
+silicon will be lower by the sampling delay of the PWM, which the averaged
+model leaves out.
+
+A load step from 1 to 2 A (``make load-step``, record Load step of the
+averaged buck) drives the resistor into its limit: the peak current through
+it reaches 2 I0, the output dips by about 100 mV and settles within 1 % in
+about 10 us.
+
+.. image:: load_step.png
+
+Records
+-------
+
+Runs too long for CI are make targets whose output stays in doc/records/,
+failures included:
+
+* ``make thd-amplitude``: THD against amplitude from 10 to 200 mV on the
+  model at tt and ff_cold_slowpassive, codes 1, 4, 8 and 15. At code 1 the
+  model reads 0.45 % at 60 mV and 1.58 % at 120 mV at tt, against 0.39 % and
+  1.56 % on the transistors (run D), and 0.75 % and 2.53 % at
+  ff_cold_slowpassive, against the transistors' 0.65 % and 2.68 % (run CI).
+* ``make load-step``: the buck load step above, at tt, ss_hot and ff_cold.
+* ``make zero-settling``: the large-signal table above, at tt, ss_hot and
+  ff_cold.
+* ``make window``: R against the terminal common mode around zref, on the
+  transistors (schematic netlists), because the model has no such term.
+* ``make crossings``: the shortest bench of each block at the crossings.
+
+Plots
+-----
+
+``make datasheet`` runs the benches behind these plots (run D) and draws
+them into doc/ with meas/plots.py. Each plot's caption names its source and
+command. Every transistor figure in them is from the extracted core with the
+other blocks from their schematics.
+
+R/Rb deviation from the table of tt values against temperature, at codes 1
+and 15 and the worst of the three supplies. The worst here is 3.55 % (ss_hot,
+code 15, 125 C, 2.7 V). The ratio row's worst, 4.72 %, is at
+ss_hot_fastpassive, which this plot leaves out.
+
+.. image:: ratio_temp.png
+
+THD against code at tt for 60 and 120 mV peak: 0.39 % and 1.56 % at code 1,
+falling below 0.05 % and 0.11 % at code 15.
+
+.. image:: thd_code.png
+
+\|Z\| against frequency at code 1. At 1 MHz it has fallen 0.77 dB at ss_hot
+and 0.63 dB at tt, from a pole near 3.4 and 3.8 MHz.
+
+.. image:: z_freq.png
+
+Loop gain of the amplifier as a unity-gain follower with the network and
+2 pF, tt, code 1: 81.4 dB at DC, unity gain at 5.0 MHz, 85 deg of phase
+margin.
+
+.. image:: loop_gain.png
+
+Start-up with a 10 us ramp to 2.7 V at tt, 27 C, code 1. Every judged bias
+node is within 1 % at 13.7 us, 3.7 us after the ramp ends. Node zero, which
+the start-up row does not judge, settles 23 us after the ramp.
+
+.. image:: startup.png
+
+The drawn core (``make layout-plot``), 249 by 921 um.
+
+.. image:: core_layout.png

@@ -130,7 +130,7 @@ compensator, so that a testbench can open the loop there.
 
 ## Using it
 
-The project needs ngspice 45, xschem, Magic, Python 3, the IHP SG13G2 PDK under
+The project needs ngspice 45, xschem, Magic, OpenVAF, Python 3, the IHP SG13G2 PDK under
 `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`, which judges every
 row. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands in `signoff/pending`.
@@ -157,6 +157,14 @@ Then:
   the ratio bench compares with.
 - `make window` and `make crossings` make the records in `doc/records/`, which
   are too long for CI (see doc/crossings.rst).
+- `make model` compiles the behavioural model model/begonia.va with OpenVAF
+  into build/model/begonia.osdi. The model bench (benches/model.py) fits it
+  at every corner from its own transistor runs.
+- `make thd-amplitude`, `make load-step` and `make zero-settling` make the
+  records of the model in `doc/records/` (THD against amplitude, the buck's
+  load step, node zero's settling and the large-signal limits).
+- `make datasheet` runs the benches behind the datasheet's plots and draws
+  them into doc/.
 
 CI runs `.ci/run`, which installs what is missing, runs `make test` and prints
 `signoff/pending`.
@@ -168,6 +176,9 @@ logic fault) therefore do not apply.
 
 ## Documents
 
+- doc/datasheet.rst: pins, operating conditions, the code table, every row
+  with its worst figure, source and run, the large-signal limits, the model
+  and the buck loop.
 - doc/design_review.rst: the faults found in the plan and in the first cut,
   their fixes and the rows that cover them.
 - doc/failures.rst: design failures met on the way, with cause and fix.
