@@ -6,7 +6,7 @@ on IHP SG13G2 with sg13_hv devices and one supply of 2.7 to 3.6 V. A
 transconductance error amplifier compares the divided output fb with the
 reference ref and drives comp. From comp, Cz (20 pF of cap_cmim) runs to the
 node zero, and a floating resistor R runs from zero to zref, a level held by
-its own buffer. The compensator's impedance at comp is then
+its own buffer. The compensator's impedance at comp is then::
 
     Zc(s) = (1 + s R Cz) / (s Cz)
 
@@ -17,10 +17,10 @@ static code pins set R from about 160 kOhm at code 1 (zero at 50 kHz) to
 41 kOhm at code 15 (194 kHz), so one controller can serve several inductor
 and capacitor choices. Code 0 opens the resistor.
 
-R is the 1/gm of two NMOS differential pairs with rppd source degeneration,
-biased by a current I0 from a constant-gm beta multiplier on an rppd
-resistor Rb. gm then follows 1/Rb, and R/Rb holds within 8 % over process,
-supply and temperature. The amplifier takes its tail from the same bias, so
+R comes from two NMOS differential pairs with rppd source degeneration
+(R = Rs + 1/gm), biased by a current I0 from a constant-gm beta multiplier
+on an rppd resistor Rb. gm then follows 1/Rb, and R/Rb holds within 8 % over
+process, supply and temperature. The amplifier takes its tail from the same bias, so
 the mid-band gain gm R of the compensator holds as well.
 
 We use it in a buck as follows:
@@ -210,11 +210,10 @@ Every figure below names one of these runs.
    * - run
      - what was run
    * - CI
-     - ``bash .ci/run`` on a clean clone of commit 2b37a62 with an empty
-       HOME (2026-12-25), which ran ``signoff run`` on signoff/begonia.toml
-       and signoff/core.toml. Verdicts SIGNOFF OPEN and SIGNOFF PASS. The
-       circuits, layout and benches of every row below except the model
-       rows are unchanged since.
+     - ``bash .ci/run`` on a clean clone of commit 4832646 with an empty
+       HOME (2026-12-25, 26 minutes), which ran ``signoff run`` on
+       signoff/begonia.toml and signoff/core.toml. Verdicts SIGNOFF OPEN
+       (only the offset budget is open) and SIGNOFF PASS.
    * - M
      - ``signoff sim signoff/begonia.toml model --corner
        tt,ss_hot,ss_cold,ff_cold,ss_hot_fastpassive,ff_cold_slowpassive -j 6``
@@ -311,7 +310,7 @@ them stretch rows that gate nothing.
      - 0.265 %
      - ff_cold_slowpassive, code 2, 125 C
      - model and extracted
-     - M
+     - CI, M
    * - linearity_120mv (stretch): THD at 120 mV peak
      - 1 %
      - 2.68 % (missed)
@@ -323,7 +322,7 @@ them stretch rows that gate nothing.
      - 50.7 deg
      - ss_hot_fastpassive
      - model
-     - M
+     - CI, M
    * - ratio_table: R/Rb at tt against the committed table
      - 0.2 %
      - 0 %
@@ -593,8 +592,8 @@ and output range come from runs with its output held. The model's R is then
 compared with the transistors at all 15 codes and six temperatures, and the
 worst error is the model row. A weight error in the mirror shows there,
 because the code law assumes binary weights: the planted fault unit_weight
-(7 units in place of 8 on bit 2 of tails A and B) reads 6.56 % at tt and
-6.56 % at ss_cold.
+(7 units in place of 8 on bit 2 of tails A and B) reads 6.49 to 6.64 % over
+the six corners and fails the row at every one of them (run CI).
 
 Parameters fitted in run M, at 27 C for tt and at each corner's own
 temperature otherwise:

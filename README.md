@@ -35,15 +35,18 @@ current density, so the resistor keeps its headroom whatever ref and comp do.
 
 The table is the one that `signoff run signoff/begonia.toml` wrote into
 build/signoff/begonia/spec/table.md when `bash .ci/run` ran on a clean clone
-of this tree on 2026-12-25, with the verdict SIGNOFF OPEN. Every testbench
-holds the core, and signoff simulates the core from the extraction of its
-drawn layout (Magic, capacitance only) and the other blocks from their
-schematics, so the Source column says "extracted core" for every measured
-row. The Status column is signoff's own wording. It says "on the schematic"
-for every row, although the run simulated the extracted core (`signoff sim`
-names only bias, error_amp and zero_ref as schematics). No figure comes from the
-behavioural model yet, and the rows that need it are not measured. The first
-rows are the specification's, the rest are the project's own.
+of commit 4832646 with an empty HOME on 2026-12-25, in 26 minutes, with the
+verdict SIGNOFF OPEN. Every testbench holds the core, and signoff simulates
+the core from the extraction of its drawn layout (Magic, capacitance only)
+and the other blocks from their schematics, so the Source column says
+"extracted core" for those rows. The model rows compare the behavioural
+model, fitted at each corner by the model bench, with the extracted core
+(model) and close a buck loop around the model alone (buck_loop). The Status
+column is signoff's own wording. It says "on the schematic" for every row,
+although the run simulated the extracted core (`signoff sim` names only
+bias, error_amp and zero_ref as schematics). The first rows are the
+specification's, the rest are the project's own. doc/datasheet.rst lists
+every row with its source and run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -57,9 +60,9 @@ rows are the specification's, the rest are the project's own.
 | supply current at code 15 | at most 120 | 104.24 | uA | tt code=15 | 104.24 | 104.24 | met on the schematic | extracted core |
 | R at code 1 in the whole compensator | at least 152, at most 168 | 158.45 | kOhm | tt | 158.45 | 158.45 | met on the schematic | extracted core |
 | R at code 1 over R at code 15 in the whole compensator | at least 3.5, at most 4.3 | 3.6589 |  | ss_hot_fastpassive | 3.6589 | 4.0379 | met on the schematic | extracted core |
-| behavioural model R against the transistors, every code | at most 3 |  | % |  |  |  | not measured | none |
+| behavioural model R against the transistors, every code | at most 3 | 0.2651 | % | ff_cold_slowpassive | 0.1543 | 0.2651 | met on the schematic | model against the extracted core |
 | THD of the current for 120 mV peak at 100 kHz | at most 1 | 2.6813 | % | ff_cold_slowpassive amp_mv=120 code=1 | 0.08421 | 2.6813 | missed on the schematic (stretch) | extracted core |
-| phase margin of an averaged buck loop closed by the model | at least 45 |  | deg |  |  |  | not measured (stretch) | none |
+| phase margin of an averaged buck loop closed by the model | at least 45 | 50.68 | deg | ss_hot_fastpassive | 50.68 | 53.02 | met on the schematic (stretch) | model |
 | R/Rb at tt, 27 C and 3.3 V against the committed table of tt values, so that a stale table fails | at most 0.2 | 0 | % | tt code=1 temp=27 vdd=3.3 | 0 | 0 | met on the schematic | extracted core |
 | lower tail node of the resistor at code 15 with the terminals at zref, the room left to the code mirror | at least 0.3 | 0.39429 | V | ff_cold | 0.39429 | 0.50868 | met on the schematic | extracted core |
 | vdd less the higher terminal at code 15, the room left to the PMOS sources | at least 0.3 | 0.50453 | V | ss_hot_fastpassive | 0.50453 | 1.9087 | met on the schematic | extracted core |
@@ -101,9 +104,12 @@ ff_cold_slowpassive (3.6 V, -40 C, fast transistors and slow passives, the
 least linear pairs). The ratio row also runs at -40, 27 and 125 C and at
 2.7, 3.3 and 3.6 V on each corner, and the start-up rows at both
 temperature ends at 2.7 V. What is not met stands in `signoff/pending`,
-which CI prints: the model and its rows, the datasheet, the planted fault of
-the model, and the offset against the plan's 6.5 mV budget (6.61 mV, within
-the specification's 8 mV).
+which CI prints: only the offset against the plan's 6.5 mV budget (6.61 mV,
+within the specification's 8 mV). The stretch row of THD at 120 mV is missed
+(2.68 %) and gates nothing. Both planted circuit faults are caught in the
+same run: startup_disabled by the start-up row, and unit_weight (one unit
+short on bit 2 of both tails) by the model row, at 6.49 to 6.64 % over the
+six corners.
 
 ## Blocks
 
