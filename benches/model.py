@@ -17,6 +17,8 @@ FIT_CODES = (1, 4, 15)
 REF = 0.8
 OSDI = ROOT / "build" / "model" / "begonia.osdi"
 DECKS = Path(__file__).resolve().parent / "model"
+# read_table takes the first line of every wrdata file for the vector names.
+CONTROL_START = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
 
 class BenchError(RuntimeError):
@@ -70,6 +72,8 @@ def read_table(workdir, name):
     if not path.exists():
         raise BenchError(f"ngspice wrote no {name}")
     rows = path.read_text().split("\n")
+    if not any(character.isalpha() for character in rows[0]):
+        raise BenchError(f"{name} has no line of vector names (set wr_vecnames)")
     try:
         data = np.array([[float(x) for x in row.split()] for row in rows[1:] if row.strip()])
     except ValueError as error:
@@ -93,30 +97,30 @@ def small_signal_r(data, points):
 # TRANSISTOR RUNS
 def transistor_control(vdd, corner_temp, fit_temps):
     step = fit_temps[1] - fit_temps[0]
-    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             f"option temp={corner_temp}", "op",
-             "wrdata op.txt v(zref) v(iref)",
-             "",
-             "* ZREF OUTPUT IMPEDANCE",
-             "dc iz -1u 1u 2u",
-             "wrdata zref.txt v(zref)",
-             "",
-             "* AMPLIFIER",
-             f"dc vn {REF - 0.3:.3f} {REF + 0.3:.3f} 2m",
-             "let iout = i(vo)",
-             "wrdata amp_gm.txt iout",
-             f"dc vo 0 {vdd} 10m vn {REF - 0.2:.3f} {REF + 0.25:.3f} 0.4",
-             "let iout = i(vo)",
-             "wrdata amp_range.txt iout",
-             f"alter vn dc = {REF:.3f}",
-             f"dc vo {vdd / 2 - 0.1:.3f} {vdd / 2 + 0.1:.3f} 10m",
-             "let iout = i(vo)",
-             "wrdata amp_ro.txt iout",
-             "ac dec 20 1k 10g",
-             "let iout = i(vo)",
-             "wrdata amp_ac.txt iout",
-             "",
-             "* RESISTOR, EVERY CODE OVER TEMPERATURE"]
+    lines = CONTROL_START + [
+        f"option temp={corner_temp}", "op",
+        "wrdata op.txt v(zref) v(iref)",
+        "",
+        "* ZREF OUTPUT IMPEDANCE",
+        "dc iz -1u 1u 2u",
+        "wrdata zref.txt v(zref)",
+        "",
+        "* AMPLIFIER",
+        f"dc vn {REF - 0.3:.3f} {REF + 0.3:.3f} 2m",
+        "let iout = i(vo)",
+        "wrdata amp_gm.txt iout",
+        f"dc vo 0 {vdd} 10m vn {REF - 0.2:.3f} {REF + 0.25:.3f} 0.4",
+        "let iout = i(vo)",
+        "wrdata amp_range.txt iout",
+        f"alter vn dc = {REF:.3f}",
+        f"dc vo {vdd / 2 - 0.1:.3f} {vdd / 2 + 0.1:.3f} 10m",
+        "let iout = i(vo)",
+        "wrdata amp_ro.txt iout",
+        "ac dec 20 1k 10g",
+        "let iout = i(vo)",
+        "wrdata amp_ac.txt iout",
+        "",
+        "* RESISTOR, EVERY CODE OVER TEMPERATURE"]
     # A new code needs a full operating point, a new temperature does not.
     for code in CODES:
         lines += [f"alter vcode dc = {code}",
@@ -165,10 +169,8 @@ def fit_amplifier(workdir, vdd):
             "fp": fp, "vlo": vlo, "vhi": vhi}
 
 
-def fit_resistor(workdir, corner_temp, fit_temps):
-    r_fit = {code: small_signal_r(read_table(workdir, f"code_{code}.txt"), len(fit_temps))
-             for code in FIT_CODES}
-    laws = [fit.code_law(r_fit[1][k], r_fit[4][k], r_fit[15][k]) for k in range(len(fit_temps))]
+def fit_resistor(workdir, transistors, corner_temp, fit_temps):
+    laws = [fit.code_law(*(transistors[code, temp] for code in FIT_CODES)) for temp in fit_temps]
     rs, rk, p = (fit.cubic_in_temperature(fit_temps, [law[n] for law in laws]) for n in range(3))
 
     large = read_table(workdir, "large_1.txt")
@@ -212,10 +214,11 @@ def model_cards(params):
            f".model zrefmodel begonia_zref vz={zref['vz']:.6e} zout={zref['zout']:.6e}"])
 
 
-def osdi_line():
+def model_control():
+    """The start of a control block that loads the compiled model."""
     if not OSDI.exists():
         raise BenchError(f"{OSDI} is not built (make model)")
-    return f"pre_osdi {OSDI}"
+    return [".control", f"pre_osdi {OSDI}"] + CONTROL_START[1:]
 
 
 def model_r(workdir, params, temps):
@@ -223,7 +226,7 @@ def model_r(workdir, params, temps):
     for code in CODES:
         body += f"vm{code} d m{code} 0\nnr{code} m{code} 0 resistormodel code={code}\n"
     body += model_cards(params) + "\n"
-    control = [".control", osdi_line(), "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    control = model_control()
     for number, temp in enumerate(temps):
         control += [f"option temp={temp}", "dc vd -1m 1m 2m"]
         control += [f"let i{code} = i(vm{code})" for code in CODES]
@@ -241,11 +244,11 @@ def model_r(workdir, params, temps):
 
 def buck_loop(workdir, params, corner_temp):
     body = (DECKS / "buck.sp").read_text() + model_cards(params) + "\n"
-    control = "\n".join([".control", osdi_line(), "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                         f"option temp={corner_temp}", "op", "wrdata buck_op.txt v(comp) v(out)",
-                         "ac dec 50 100 100meg",
-                         "let loop = -v(fbd) / v(fb)",
-                         "wrdata buck_ac.txt loop", ".endc"])
+    control = "\n".join(model_control() + [
+        f"option temp={corner_temp}", "op", "wrdata buck_op.txt v(comp) v(out)",
+        "ac dec 50 100 100meg",
+        "let loop = -v(fbd) / v(fb)",
+        "wrdata buck_ac.txt loop", ".endc"])
     run_deck(workdir, "buck", body + control, [])
     comp, vout = read_table(workdir, "buck_op.txt")[0, 1:3]
     if not 1.7 < vout < 1.9:
@@ -266,13 +269,13 @@ def main():
     body = (DECKS / "transistors.sp").read_text() + transistor_control(vdd, corner_temp, fit_temps)
     run_deck(workdir, "transistors", body, [env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]])
 
+    transistors = transistor_r(workdir, fit_temps)
     params = {"corner": {"name": env["SIGNOFF_CORNER"], "vdd": vdd, "temp": corner_temp},
-              "resistor": fit_resistor(workdir, corner_temp, fit_temps),
+              "resistor": fit_resistor(workdir, transistors, corner_temp, fit_temps),
               "amplifier": fit_amplifier(workdir, vdd),
               "zref": fit_zref(workdir)}
     (workdir / "model_params.json").write_text(json.dumps(params, indent=1))
 
-    transistors = transistor_r(workdir, fit_temps)
     model = model_r(workdir, params, fit_temps)
     errors = {key: 100 * (model[key] / transistors[key] - 1) for key in transistors}
     with open(workdir / "model_r.csv", "w") as table:

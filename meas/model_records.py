@@ -34,8 +34,7 @@ def fresh_folder(run, kind, corner):
 
 
 def transient_control(temp, analysis):
-    return [".control", bench.osdi_line(), "set num_threads=1", "set wr_singlescale",
-            f"option temp={temp}", analysis, "linearize"]
+    return bench.model_control() + [f"option temp={temp}", analysis, "linearize"]
 
 
 def header(title, command, source):
@@ -112,9 +111,6 @@ def load_step_run(run, workdir):
     control = transient_control(temp, "tran 50n 500u 0 50n") + [
         "let izero = i(vzero)",
         "wrdata load_step.txt v(out) v(comp) v(zero) v(zref) izero", ".endc"]
-    # An ammeter in series with the resistor reads its current.
-    body = body.replace("nr zero zref resistormodel code=1",
-                        "vzero zero zeroin 0\nnr zeroin zref resistormodel code=1")
     bench.run_deck(workdir, "load_step", body + "\n".join(control), [])
     data = bench.read_table(workdir, "load_step.txt")
     return data, params

@@ -192,3 +192,10 @@ def test_read_table_refuses_a_missing_or_garbled_file(tmp_path):
     (tmp_path / "words.txt").write_text(" v-sweep  vab\n 1.0 volts\n")
     with pytest.raises(bench.BenchError):
         bench.read_table(tmp_path, "words.txt")
+
+
+def test_read_table_refuses_a_file_without_vector_names(tmp_path):
+    # Without wr_vecnames the first row would be data, and would be lost.
+    (tmp_path / "bare.txt").write_text(" 0.0 1.0\n 1.0 2.0\n")
+    with pytest.raises(bench.BenchError, match="vector names"):
+        bench.read_table(tmp_path, "bare.txt")

@@ -20,9 +20,11 @@ rbot fbd 0 100k
 vbreak fbd fb dc 0 ac 1
 
 * COMPENSATOR
+* vzero reads the resistor's current.
 vref ref 0 {ref}
 namp ref fb comp ampmodel
 cpole comp 0 {cp}
 cz comp zero {cz}
-nr zero zref resistormodel code=1
+vzero zero zeroin 0
+nr zeroin zref resistormodel code=1
 nzref zref zrefmodel
