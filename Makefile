@@ -12,7 +12,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 .PHONY: all netlists schematics layout layout-plot model test pytest signoff ratio-table window crossings thd-amplitude load-step zero-settling datasheet clean
 
 # The whole compensator at tt, R at every code.
-all: netlists
+all: netlists layout
 	signoff sim signoff/begonia.toml sweep --corner tt --out build/sweep | tee build/sweep.log
 
 netlists: $(NETLISTS)

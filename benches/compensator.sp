@@ -18,7 +18,7 @@ xw15 comp15 0 cap_cmim w=36.5u l=36.5u m=1
 * The same network with one kit rppd where the core would be, so the bench
 * must read that rppd's own small-signal resistance.
 .subckt known vdd vss ref fb comp
-xbias vdd vss iref ibias izref bias
+xbias vdd vss iref ibias izref iclamp ilogic bias
 xamp vdd vss ref fb comp ibias error_amp
 xzref vdd vss izref zref zref zero_ref
 xsink iref iref vss vss sg13_hv_nmos w=5u l=10u ng=1 m=1

@@ -7,7 +7,7 @@
 vdd vdd 0 {vdd}
 
 * BIAS, CORE, ZERO_REF AND THE AMPLIFIER AS THE LOAD OF IBIAS
-xbias vdd 0 iref ibias izref bias
+xbias vdd 0 iref ibias izref iclamp ilogic bias
 xamp vdd 0 ref ampout ampout ibias error_amp
 vref refsrc 0 {ref}
 rref refsrc ref 1k

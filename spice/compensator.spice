@@ -1,6 +1,6 @@
 * Begonia-Zero compensator: bias, core, error amplifier, zero_ref and Cz
 .subckt compensator vdd vss ref fb comp code0 code1 code2 code3
-xbias vdd vss iref ibias izref bias
+xbias vdd vss iref ibias izref iclamp ilogic bias
 xamp vdd vss ref fb comp ibias error_amp
 xcore vdd vss iref code0 code1 code2 code3 zero zref core
 xzref vdd vss izref zref zref zero_ref

@@ -5,17 +5,20 @@ from sheet import Sheet
 
 UNIT = dict(w="2u", l="8u")    # PMOS mirror unit on pbias
 
-sheet = Sheet("bias", [("vdd", "inout"), ("vss", "inout"), ("iref", "out"), ("ibias", "out"), ("izref", "out")],
+sheet = Sheet("bias", [("vdd", "inout"), ("vss", "inout"), ("iref", "out"), ("ibias", "out"), ("izref", "out"),
+                      ("iclamp", "out"), ("ilogic", "out")],
               note="constant-gm reference, K = 4, Rb = rppd")
 
 # PMOS MIRROR
-sheet.section("PMOS MIRROR", "2u/8u units on pbias (M4 = 10, M3 = 10, iref out = 4, ibias out = 5, izref out = 1)")
+sheet.section("PMOS MIRROR", "2u/8u units on pbias (M4 = 10, M3 = 10, iref out = 4, ibias out = 5, izref, iclamp, ilogic out = 1 each)")
 sheet.units("p", "M3", 10, "p3", "pbias", "vdd", **UNIT)
 sheet.units("p", "M4", 10, "p4", "pbias", "vdd", **UNIT)
 sheet.note("M3, M4: 10 units each, 1:1 core mirror; long L for matching with the outputs")
 sheet.units("p", "MO", 4, "po", "pbias", "vdd", **UNIT, note="MO: 4 of 10 units, iref = 0.4 x Iref")
 sheet.units("p", "MB", 5, "pb", "pbias", "vdd", **UNIT, note="MB: 5 of 10 units, ibias = 0.5 x Iref")
 sheet.units("p", "MZ", 1, "pz", "pbias", "vdd", **UNIT, note="MZ: 1 of 10 units, izref = 0.1 x Iref for zero_ref")
+sheet.units("p", "MQ", 1, "pq", "pbias", "vdd", **UNIT, note="MQ: 1 of 10 units, iclamp = 0.1 x Iref for the clamp on zero")
+sheet.units("p", "ML", 1, "pl", "pbias", "vdd", **UNIT, note="ML: 1 of 10 units, ilogic = 0.1 x Iref for the pin inputs")
 
 # PMOS CASCODES
 sheet.section("PMOS CASCODES")
@@ -25,6 +28,8 @@ sheet.pmos("M4C", "pbias", "pcas", "p4", "20u", "1u", ng=4,
 sheet.pmos("MOC", "iref", "pcas", "po", "8u", "1u", ng=2, note="4/10 of the M4C width")
 sheet.pmos("MBC", "ibias", "pcas", "pb", "10u", "1u", ng=2, note="5/10 of the M4C width")
 sheet.pmos("MZC", "izref", "pcas", "pz", "2u", "1u", note="1/10 of the M4C width")
+sheet.pmos("MQC", "iclamp", "pcas", "pq", "2u", "1u", note="1/10 of the M4C width")
+sheet.pmos("MLC", "ilogic", "pcas", "pl", "2u", "1u", note="1/10 of the M4C width")
 
 # CASCODE BIAS
 sheet.section("CASCODE BIAS")
@@ -53,7 +58,7 @@ sheet.wire_loads([("nbias", "20f"), ("pbias", "40f"), ("pcas", "20f"), ("ncas", 
                   ("rb", "10f"), ("st", "5f")])
 
 # SYMBOL
-sheet.symbol(160, 160, {"vdd": (0, -100), "vss": (0, 100), "iref": (100, -40), "ibias": (100, 0),
-                        "izref": (100, 40)})
+sheet.symbol(160, 240, {"vdd": (0, -140), "vss": (0, 140), "iref": (100, -80), "ibias": (100, -40),
+                        "izref": (100, 0), "iclamp": (100, 40), "ilogic": (100, 80)})
 
 sheet.write(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)

@@ -5,7 +5,7 @@
 vdd vdd 0 {vdd}
 
 * BIAS, CORE AND ZERO_REF
-xbias vdd 0 iref ibias izref bias
+xbias vdd 0 iref ibias izref iclamp ilogic bias
 xcore vdd 0 iref c0 c1 c2 c3 a b core
 xzref vdd 0 izref zref zref zero_ref
 
