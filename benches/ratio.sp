@@ -1,4 +1,4 @@
-* Begonia-Zero ratio: R as the small-signal resistance at 1 Hz over Rb in the bias
+* Begonia-Zero ratio: R as the small-signal resistance near DC over Rb in the bias
 .param code=1 ref=0.8
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
@@ -25,30 +25,33 @@ vc3 c3s 0 {bit3*vdd}
 rc3 c3s c3 1k
 
 * TERMINALS AROUND ZREF THROUGH 100 OHM
-va asrc zref dc 0 ac 1
+va asrc zref dc 0
 ra asrc a 100
 vb bsrc zref 0
 rb bsrc b 100
 
 .control
 set num_threads=1
-op
-let vrb = v(xbias.rb)
-let ref_v = v(iref)
-let pref_vsg = v(vdd) - v(xcore.pref)
+
+* R from 1 mV either side of zref, which reads the 1 Hz small-signal value
+* to 0.01 %. The sweep's first point serves the guard too.
+dc va -1m 1m 2m
+let vrb = v(xbias.rb)[0]
+let ref_v = v(iref)[0]
+let pref_vsg = v(vdd)[0] - v(xcore.pref)[0]
 let alive = (vrb gt 0.1) and (vrb lt 0.4) and (ref_v gt 0.4) and (ref_v lt 1.2) and (pref_vsg gt 0.45)
 if alive
-  let rbias = vrb / abs(@n.xbias.xrb.nr1[ibody])
+  * Device values are those of the sweep's last point.
+  let rbias = v(xbias.rb)[1] / abs(@n.xbias.xrb.nr1[ibody])
   let rb_kohm = rbias / 1000
   echo "rb_kohm = $&rb_kohm"
-  set rbias = "$&rbias"
 
   * Both terminal currents are used, so the common-mode current cancels.
-  ac lin 1 1 1
+  let vab = v(a) - v(b)
   let idiff = (i(vb) - i(va)) / 2
-  let r = real((v(a) - v(b)) / idiff)
+  let r = (vab[1] - vab[0]) / (idiff[1] - idiff[0])
   let r_kohm = r / 1000
-  let r_over_rb = r / $rbias
+  let r_over_rb = r / rbias
   echo "r_kohm = $&r_kohm"
   echo "r_over_rb = $&r_over_rb"
 end

@@ -33,21 +33,22 @@ rb bsrc b 100
 .control
 set num_threads=1
 set wr_singlescale
-op
-let vrb = v(xbias.rb)
-let ref_v = v(iref)
-let pref_vsg = v(vdd) - v(xcore.pref)
+
+* The sweep's first point serves the guard too, as 10 mV on a leaves the bias alone.
+dc va -0.01 0.01 0.02
+let vrb = v(xbias.rb)[0]
+let ref_v = v(iref)[0]
+let pref_vsg = v(vdd)[0] - v(xcore.pref)[0]
 let alive = (vrb gt 0.1) and (vrb lt 0.4) and (ref_v gt 0.4) and (ref_v lt 1.2) and (pref_vsg gt 0.45)
 if alive
-  dc va -0.01 0.01 0.02
   let vab = v(a) - v(b)
   let idiff = (i(vb) - i(va)) / 2
   let r_kohm = (vab[1] - vab[0]) / (idiff[1] - idiff[0]) / 1000
   echo "r_kohm = $&r_kohm"
 
   * The run starts from the operating point, so 2 us settle the tails and
-  * the post script takes the last two periods.
-  tran 20n 22u 0 20n
+  * the post script takes the last period.
+  tran 20n 12u 0 20n
   let vab = v(a) - v(b)
   let iab = (i(vb) - i(va)) / 2
   linearize vab iab

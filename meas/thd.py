@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas.runlog import read_columns, read_figure  # noqa: E402
 
 FREQUENCY = 100e3
-PERIODS = 2
+PERIODS = 1
 SAMPLES_PER_PERIOD = 1024
 HARMONICS = 10
 

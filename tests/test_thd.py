@@ -44,7 +44,7 @@ def test_clean_sine_reads_near_zero():
 
 
 def test_short_record_fails():
-    time, current = record({3: 0.01}, periods=1.5)
+    time, current = record({3: 0.01}, periods=0.6)
     with pytest.raises(ValueError):
         thd.thd_percent(time, current)
 
