@@ -8,7 +8,8 @@ second reading of the plan added cases 9 to 11. The first cut was then read as
 a whole, with a few single runs on the schematic at ss_hot_fastpassive and
 ss_cold (cases 12 to 16), and the revised plan that answered it was read once
 more by reading and arithmetic (cases 17 to 21). Case 22 came from the first
-extraction of the drawn core. Each fault is listed with its
+extraction of the drawn core. Cases 23 to 43 come from a review of the
+signed-off block, listed below in a table of their own. Each fault is listed with its
 failing case, the fix taken in the plan or the circuit, and the row or run
 that covers it. Rows are those of signoff/begonia.toml; a run named "make
 window", "make crossings" or another make target is recorded in doc/records/
@@ -215,3 +216,183 @@ and is not part of CI.
        them, all tracks are at the least width, and the pairs sit right above
        the tail array (Design failures, Layout).
      - row flatness, on the extracted core
+
+Review of the signed-off block
+------------------------------
+
+With every row of the specification met, the block was read three ways: in a
+running buck (an averaged current-mode buck around the compensator on
+transistors, with the code pins switched while it regulates, supply steps
+and full comp swings), as a layout reviewer reads the drawn core, and as a
+user of the model checks it against transistor runs at points its fit never
+used. Cases 23 to 43 are those findings in the order the review gave them,
+together with the revised plan's own second reading (cases 38 to 42) and the
+code pins driven from a low-voltage logic supply (case 43). A case marked
+"open" belongs to later work on the block and stands in signoff/pending as a
+part not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A code change while a buck regulates threw comp by half a volt and
+       vout by 3.7 % (15 to 1 and back at tt). Bits turning off cut the
+       tails in tens of ns while the PMOS sources followed the
+       multi-picofarad pref node in about 0.5 us, so up to 18 uA landed on
+       zero. Bits turning on shared their gates' charge with iref, which
+       fell to 0.12 V and fired the start-up kick.
+     - serious
+     - Every mirror gate stays on iref. The tail units are steered per bit
+       and the PMOS sources are switched per bit with them, on one edge, so
+       pref and vcas are fixed bias nodes (Design failures, Code changes).
+     - rows code_step_vout, code_step_comp and code_step_kick at every
+       corner
+   * - 24
+     - Headroom was judged as node voltages. At ss_hot_fastpassive, code
+       15, the source cascodes sat in triode at rest while source_headroom
+       passed, and zref's rhigh floor did not track the rppd core.
+     - serious
+     - open: saturation-margin rows and a floor that tracks rppd
+     - signoff/pending
+   * - 25
+     - The drawn core's PMOS source row took vdd from one 0.2 um track fed
+       from one end, which added 2.6 mV of systematic offset (9.23 mV in
+       all with mismatch, on a resistance extraction).
+     - serious
+     - open: matched rows fed from their centre on wide straps, and a row
+       of the systematic offset on a resistance extraction
+     - signoff/pending
+   * - 26
+     - A full comp swing at code 1, with the resistor limited at 2 I0,
+       coupled through Cz and drove zero to -0.87 V, forward-biasing
+       terminal a's junctions, and recovery took 40 to 50 us.
+     - serious
+     - A clamp on zero that conducts only outside the resistor's window,
+       its knees derived from zref.
+     - rows zero_floor, zero_ceiling, zero_settling and clamp_leakage at
+       every corner
+   * - 27
+     - ``make`` on a fresh clone failed, because the core's layout was not
+       built before the sweep.
+     - serious
+     - ``make`` builds the layout first.
+     - ``make`` and ``make test`` on a fresh clone before each landing
+   * - 28
+     - The ratio, THD and window benches averaged the currents of both
+       terminals, which reads R up to 1.9 % low.
+     - moderate
+     - open: read the current into terminal a with b on zref
+     - signoff/pending
+   * - 29
+     - At code 0 the loop has no zero, and a running buck oscillates from
+       rail to rail. A code change that passed through 0 for 2 us moved
+       vout by -5.2 and +8.4 %.
+     - moderate
+     - The datasheet states code 0 as off, for a stopped converter only,
+       and that a change between two running codes never passes through 0.
+       The code-step bench steps every pin on one edge.
+     - the datasheet; rows code_step_vout and code_step_comp
+   * - 30
+     - The zero_ref bench could pass a wrong figure from a transient
+       operating point (sense at 0 V, zref at vdd).
+     - moderate
+     - open: guards on sense, on zref's target and on the log
+     - signoff/pending
+   * - 31
+     - The zref_step row never took the resistor to its limit: the peak
+       current was 27 to 29 % of 2 I0.
+     - moderate
+     - open: a step that reaches 2 I0 at code 15
+     - signoff/pending
+   * - 32
+     - A 3.6 to 2.7 V supply step in 1 us moved zref by up to 93 mV and vout
+       by up to 0.9 %.
+     - moderate
+     - open: a supply-step row in the running buck and better rejection in
+       zref
+     - signoff/pending
+   * - 33
+     - The behavioural amplifier has one output resistance, so its DC gain
+       does not fall toward the ends of the comp range, and its unity-gain
+       frequency is 13 to 14 % high.
+     - serious for system users
+     - open: output resistance as a function of the output voltage and a
+       fitted output capacitance
+     - signoff/pending
+   * - 34
+     - The model's THD term is fitted at code 1 and reused at every code,
+       and its 2 I0 limit is 6.1 % high at code 15.
+     - moderate
+     - open: THD per code group, sink and source limits fitted at codes 1
+       and 15
+     - signoff/pending
+   * - 35
+     - The buck loop's modulator gain is 1/Vramp, without the sensed slope
+       and the sampling of peak current mode.
+     - moderate
+     - open: a peak-current-mode modulator with both slopes and the
+       sampling gain
+     - signoff/pending
+   * - 36
+     - The drawn core is 249 x 921 um with 17.8 % device fill and its
+       terminals 40 um inside the cell, and 40 fF of route on a takes
+       flatness from 0.77 to 0.89 dB.
+     - serious for integration
+     - open: a folded floorplan with pins on the boundary, flatness on the
+       assembled block
+     - signoff/pending
+   * - 37
+     - The datasheet stated power and offset at tt only, while the supply
+       current reaches 171 uA and the offset 11.3 mV at
+       ss_hot_fastpassive, code 15, and it gave no amplifier offset.
+     - moderate
+     - open: every figure over every corner with its run
+     - signoff/pending
+   * - 38
+     - High range with quarter-width pairs doubles the pair's offset term
+       and reaches about 9.3 mV.
+     - serious
+     - open: a quarter of the W/L at the same gate area
+     - signoff/pending
+   * - 39
+     - The capacitance added on zero by the route, Cz's plate, the idle
+       high-range resistor, the clamp and the trim switches would take
+       flatness at code 1 to 1.14 to 1.33 dB.
+     - serious
+     - The clamp is held to its share of the 60 fF that the plan leaves on
+       zero. open: the series switch of the high range and the trim
+     - the clamp's capacitance in the datasheet; signoff/pending
+   * - 40
+     - High range at code 15 leaves the divider no room at
+       ss_hot_fastpassive.
+     - serious
+     - open: high range at codes 1 to 8 only
+     - signoff/pending
+   * - 41
+     - A step between the ranges in a running buck would sag zero by
+       0.2 V, as an idle reference charges while the tails switch.
+     - serious
+     - open: both references biased, one edge, and the range crossing in
+       the code-step bench
+     - signoff/pending
+   * - 42
+     - The high range and a trimmed Cz bring the devices to about
+       66,000 um2 in the core, more than the present floorplan holds.
+     - serious
+     - open: area rows of 200,000 um2 for the core and 240,000 um2 for the
+       compensator
+     - signoff/pending
+   * - 43
+     - Code pins driven from a 1.8 V logic supply left the bit inverters
+       half on: 259 uA at code 15 (452 uA at ff_cold) against 104 uA. At a
+       1.5 V high R read 9.9 MOhm at code 15, at 1.2 V 2.5 kOhm.
+     - serious
+     - An input stage per pin, an NMOS against a load limited by the bias,
+       reads any high from 1.0 V to vdd and any low up to 0.3 V.
+     - rows levels_r and levels_supply at every corner
