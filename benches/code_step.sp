@@ -44,8 +44,10 @@ rc3 c3s c3 1k
 
 .control
 set num_threads=1
-save v(out) v(comp) v(zero) v(xdut.zref) v(xdut.iref) v(xdut.xbias.rb) v(xdut.xcore.xmirror_kick) v(vdd) v(xdut.xcore.pref)
+save v(out) v(comp) v(zero) v(xdut.zref) v(xdut.iref) v(xdut.xbias.rb) v(xdut.xcore.xmirror_kick)
 tran 5n 62u 0 20n
+
+* SETTLED VALUES AND PEAKS
 meas tran vout_rest avg v(out) from=0 to=2u
 meas tran comp_rest avg v(comp) from=0 to=2u
 meas tran rb_end find v(xdut.xbias.rb) at=62u
@@ -59,18 +61,29 @@ meas tran kick_max max v(xdut.xcore.xmirror_kick) from=0 to=62u
 meas tran ref_min min v(xdut.iref) from=0 to=62u
 meas tran zref_min min v(xdut.zref) from=0 to=62u
 meas tran zref_max max v(xdut.zref) from=0 to=62u
+meas tran comp_low min v(comp) from=2u to=62u
+meas tran comp_high max v(comp) from=2u to=62u
+meas tran vout_low min v(out) from=2u to=62u
+meas tran vout_high max v(out) from=2u to=62u
 
 * Printed only with the bias running and the buck regulating before the
-* first edge and settled again at the end.
-if (rb_end gt 0.1) and (rb_end lt 0.4) and (ref_end gt 0.4) and (ref_end lt 1.2) and (abs(vout_rest - 1.8) lt 0.01) and (vout_last lt 0.001 * vout_rest)
-  let vout_pct = 100 * vout_peak / vout_rest
-  let comp_mv = 1000 * comp_peak
-  echo "vout_pct = $&vout_pct"
-  echo "comp_mv = $&comp_mv"
-  echo "kick_v = $&kick_max"
+* first edge. The rows' figures also need it settled again at the end.
+let running = (rb_end gt 0.1) and (rb_end lt 0.4) and (ref_end gt 0.4) and (ref_end lt 1.2)
+if running and (abs(vout_rest - 1.8) lt 0.01)
+  echo "comp_low_v = $&comp_low"
+  echo "comp_high_v = $&comp_high"
+  echo "vout_low_v = $&vout_low"
+  echo "vout_high_v = $&vout_high"
   echo "iref_min_v = $&ref_min"
   let zref_move_mv = 1000 * (zref_max - zref_min)
   echo "zref_move_mv = $&zref_move_mv"
+  if vout_last lt 0.001 * vout_rest
+    let vout_pct = 100 * vout_peak / vout_rest
+    let comp_mv = 1000 * comp_peak
+    echo "vout_pct = $&vout_pct"
+    echo "comp_mv = $&comp_mv"
+    echo "kick_v = $&kick_max"
+  end
 end
 .endc
 .end
