@@ -1,8 +1,9 @@
-* Begonia-Zero compensator: bias, core, error amplifier, zero_ref and Cz
+* Begonia-Zero compensator: bias, pin inputs, core, error amplifier, zero_ref and Cz
 .subckt compensator vdd vss ref fb comp code0 code1 code2 code3
 xbias vdd vss iref ibias izref iclamp ilogic bias
 xamp vdd vss ref fb comp ibias error_amp
-xcore vdd vss iref code0 code1 code2 code3 zero zref core
+xpins vdd vss ilogic code0 code1 code2 code3 bit0 bit1 bit2 bit3 pin_input
+xcore vdd vss iref bit0 bit1 bit2 bit3 zero zref core
 xzref vdd vss izref zref zref zero_ref
 
 * CZ, 20 PF
