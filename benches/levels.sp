@@ -26,7 +26,7 @@ vc3 c3s 0 {bit3*vdd}
 rc3 c3s c3 1k
 
 * ZERO HELD ABOUT ZREF
-* Cz is open at DC, so this source carries exactly the resistor's current,
+* Cz is open at DC, so this source carries the resistor's current alone,
 * while zero_ref still sets the common mode.
 vsense xdut.zero xdut.zref 0
 
