@@ -1,8 +1,8 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-CELLS := bias core error_amp zero_ref
-GENERATED := bias code_mirror floating_resistor error_amp zero_ref
+CELLS := bias clamp core error_amp zero_ref
+GENERATED := bias clamp code_mirror floating_resistor error_amp zero_ref
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem

@@ -4,6 +4,7 @@ xbias vdd vss iref ibias izref iclamp ilogic bias
 xamp vdd vss ref fb comp ibias error_amp
 xcore vdd vss iref code0 code1 code2 code3 zero zref core
 xzref vdd vss izref zref zref zero_ref
+xclamp vdd vss iclamp zref zero clamp
 
 * CZ, 20 PF
 * Four equal plates of 57.7 um square at 1.5 fF/um2. The top plate is on zero,
