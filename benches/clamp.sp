@@ -64,7 +64,8 @@ if alive
   * prints no settling, so the row fails.
   meas tran comp_top find v(comp) at=$&down_t
   meas tran comp_bottom find v(comp) at=$&up_t
-  meas tran comp_end find v(comp) at=$&stop_t
+  let last_t = stop_t - 20n
+  meas tran comp_end find v(comp) at=$&last_t
   let target = comp_top + 0.98 * (comp_bottom - comp_top)
   meas tran fall_end when v(comp)=$&target fall=1 from=$&down_t
   let target = comp_bottom + 0.98 * (comp_end - comp_bottom)
