@@ -1,4 +1,5 @@
 * Begonia-Zero clamp load: current and capacitance of the clamp on zero inside the window
+
 * SUPPLY
 vdd vdd 0 {vdd}
 
