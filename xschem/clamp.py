@@ -11,14 +11,16 @@ PMOS_CLAMP = dict(w="4u", l="0.5u")    # small, its source junction is on zero
 # One unit of iclamp through rppd gives an offset that grows with temperature,
 # about 0.3 V cold and 0.45 to 0.6 V hot, where the subthreshold slope is
 # widest. RH is longer because MCH sits above its replica and sees less body
-# effect, so it turns on earlier.
+# effect, so it turns on earlier. The lower side needs less rise with
+# temperature, so part of its offset is rhigh, which keeps the coldest knee
+# 3 sigma of mismatch clear of the load limit.
 OFFSET_W = "0.5e-6"
 HIGH_L = "1900e-6"
-LOW_L = "1750e-6"
+LOW_L = "1300e-6"
+LOW_FLAT_L = "84e-6"
 
 NMOS_UNIT = dict(w="2u", l="8u")
 PMOS_UNIT = dict(w="2u", l="8u")
-
 
 sheet = Sheet("clamp", [("vdd", "inout"), ("vss", "inout"), ("iclamp", "in"), ("zref", "in"), ("zero", "inout")],
               note="holds zero within a knee on each side of zref, off inside the resistor's window")
@@ -41,7 +43,8 @@ sheet.units("n", "MNH", 2, "base", "iclamp", "vss", **NMOS_UNIT, note="MNH: two 
 sheet.section("LOWER KNEE", "low = zref less one unit times RL, gl one NMOS VGS above it")
 sheet.units("p", "MPL", 1, "gl", "pmirror", "vdd", **PMOS_UNIT, note="MPL: feeds the replica")
 sheet.nmos("MRL", "gl", "gl", "low", **NMOS_CLAMP, note="replica of MCL at its knee current")
-sheet.rppd("RL", "zref", "low", OFFSET_W, LOW_L, note="knee offset below zref")
+sheet.rppd("RL", "zref", "mid", OFFSET_W, LOW_L, note="knee offset below zref")
+sheet.rhigh("RLF", "mid", "low", OFFSET_W, LOW_FLAT_L, note="part of the offset that does not grow hot")
 sheet.units("n", "MNL", 2, "low", "iclamp", "vss", **NMOS_UNIT, note="MNL: two units, one from RL and one from MRL")
 
 # CLAMPS
