@@ -44,7 +44,7 @@ rc3 c3s c3 1k
 
 .control
 set num_threads=1
-save v(out) v(comp) v(zero) v(xdut.zref) v(xdut.iref) v(xdut.xbias.rb) v(xdut.xcore.xmirror_kick)
+save v(out) v(comp) v(xdut.zero) v(xdut.zref) v(xdut.iref) v(xdut.xbias.rb) v(xdut.xcore.xmirror_kick)
 tran 5n 62u 0 20n
 
 * SETTLED VALUES AND PEAKS

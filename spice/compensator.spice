@@ -5,6 +5,7 @@ xamp vdd vss ref fb comp ibias error_amp
 xpins vdd vss ilogic code0 code1 code2 code3 bit0 bit1 bit2 bit3 pin_input
 xcore vdd vss iref bit0 bit1 bit2 bit3 zero zref core
 xzref vdd vss izref zref zref zero_ref
+xclamp vdd vss iclamp zref zero clamp
 
 * CZ, 20 PF
 * Four equal plates of 57.7 um square at 1.5 fF/um2. The top plate is on zero,
