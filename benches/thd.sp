@@ -6,10 +6,11 @@
 * SUPPLY
 vdd vdd 0 {vdd}
 
-* BIAS, CORE, ZERO_REF AND THE AMPLIFIER AS THE LOAD OF IBIAS
+* BIAS, CORE, ZERO_REF, CLAMP ON A AND THE AMPLIFIER AS THE LOAD OF IBIAS
 xbias vdd 0 iref ibias izref iclamp ilogic bias
 xcore vdd 0 iref c0 c1 c2 c3 a b core
 xzref vdd 0 izref zref zref zero_ref
+xclamp vdd 0 iclamp zref a clamp
 xamp vdd 0 ref ampout ampout ibias error_amp
 vref refsrc 0 {ref}
 rref refsrc ref 1k

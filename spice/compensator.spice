@@ -1,4 +1,4 @@
-* Begonia-Zero compensator: bias, pin inputs, core, error amplifier, zero_ref and Cz
+* Begonia-Zero compensator: bias, pin inputs, core, error amplifier, zero_ref, clamp and Cz
 .subckt compensator vdd vss ref fb comp code0 code1 code2 code3
 xbias vdd vss iref ibias izref iclamp ilogic bias
 xamp vdd vss ref fb comp ibias error_amp
