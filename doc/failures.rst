@@ -225,6 +225,86 @@ Testbenches
   AC point reads 0.04 % below the old plus and minus 10 mV sweep at code 1,
   and the table of tt values was made again the same way.
 
+* **CI time, the operating point solved twice.** The ratio bench solved
+  an operating point for its guard and the AC analysis then solved its own,
+  each through gmin stepping (2.9 s apiece at tt), and the THD bench solved
+  three (operating point, DC sweep, transient). R is now read from a DC
+  sweep of 1 mV either side of zref, whose first point also serves the
+  guard and whose second point continues from the first in a fraction of a
+  second. It reads within 0.003 % of the 1 Hz AC value at tt. The THD
+  transient runs 2 us of settling and one period instead of two, which gives
+  the same THD to five digits at the two worst cases (0.39177 % at tt,
+  2.6813 % at 120 mV on ff_cold_slowpassive). A ratio run now takes about
+  4 s and a THD run about 9 s, against 10 and 17 s.
+
+Pin inputs
+----------
+
+* **Unequal edges with the input device on vss.** The first input stage put
+  the input device's source on vss and pulled its drain up with the 59 nA
+  load. Rising pins reached the output in 1 to 10 ns but falling ones took
+  115 to 350 ns, because the node falls through the input device and rises
+  only on the load, so a step from 7 to 8 would have passed through code 15
+  for about 0.2 us. An NMOS sink of twice the load under the input device
+  makes both edges slew at the load current.
+* **Slow edges from a high at vdd.** With the sink in place and a 1u/4u input
+  device, a pin rising from 0.3 V to vdd took 405 ns against 223 ns at tt,
+  because the source node follows the gate up to about vdd less VGS and the
+  19 fF gate adds to what the sink must discharge. A 0.5u/2u device has the
+  same W/L at a quarter of the area and gives 185 to 230 ns for every level.
+
+Clamp on zero
+-------------
+
+* **Upper knee without room at 2.7 V.** The upper replica first had its
+  source at zref plus the offset, fed by two PMOS units from vdd. At
+  ss_hot_fastpassive (zref 2.19 V) that node sat within 60 mV of vdd, the
+  units went into triode, the offset collapsed and the clamp drew 2.16 nA at
+  zref + 60 mV. The replica's source now sits on zref, with the offset
+  resistor in its gate line.
+* **Knee pull-in oscillated.** To shorten recovery, a quarter of the clamp
+  current, capped at one unit, was fed back to move the knee toward zref
+  while the clamp conducted. The positive feedback gave the clamp a
+  negative-resistance region, and zero swung back and forth by about 250 mV
+  during the comp swing. It was removed.
+* **Offset flat over temperature.** With rhigh for the offset the knee sat
+  near 0.4 V at every corner, which left decades of margin cold and drew
+  0.5 nA at zref + 60 mV at ss_hot_fastpassive. An rppd offset at the clamp
+  current grows with temperature like the subthreshold slope.
+* **Lower knee under mismatch.** With 3,500 squares of rppd below zref the
+  nominal load at ff_cold_slowpassive was 0.039 nA, but 4 of 20 mismatch
+  samples passed 0.1 nA (up to 0.15 nA), as the resistor carries the
+  difference of three mirror units and the cold slope is about 50 mV per
+  decade. A longer offset, part of it rhigh, gave 0.004 nA nominal and
+  0.015 nA at worst.
+* **Settling read at the end of the window.** The first clamp bench gave the
+  time left in a half as the settling when zero never came back into the
+  band (5.5 us at ff_cold_slowpassive, code 1, where the swing alone took
+  24.5 us). The bench now prints no figure then and holds each level 45 us.
+* **Settling at code 1 beyond 10 us.** After a swing zero returns through R,
+  first at 2 I0 and then with R Cz (3.2 us at tt, about 3.9 us at ss_hot),
+  so it must be held within about 0.25 V of zref to settle in 10 us. A
+  subthreshold clamp needs about four decades between 0.1 nA at the edge of
+  the window and the few microamps it carries in a swing, which puts its
+  knee 0.4 to 0.45 V past zref when hot. The subthreshold clamp settles in
+  10.2 to 16.4 us at code 1 (2.9 us or less at code 15).
+* **Comparator clamp.** A small comparator per side, comparing zero with
+  levels about 0.2 V either side of zref (one clamp unit through rhigh,
+  whose negative temperature coefficient cancels the unit's rise), drove a
+  20:1 mirror onto zero and held it within 15 to 50 mV of its knee, with
+  0.027 nA or less of load inside the window and 11 to 12.5 fF on zero. It
+  settled in 6.7 to 12.2 us at code 1 and still missed 10 us at ss_hot,
+  ss_cold and ff_cold_slowpassive, because zero returns from the knee with
+  an effective time constant near 4.3 us there. A knee of 0.16 V gave
+  10.8 us, and 10 us would need about 0.14 V. Its knees of 0.17 to 0.24 V
+  already lie inside the resistor's terminal window, so the subthreshold
+  clamp, whose knees lie outside it, was kept. Its first version, with an
+  rppd offset, moved its onset from 0.175 to 0.32 V over the corners, as the
+  clamp unit times rppd rises 1.5 times from cold to hot. With 0.5 um mirror
+  outputs it drew 0.106 nA at zref - 100 mV at ss_hot, as the half-unit
+  pull-up sat in triode near the threshold. Two-unit tails put the supply
+  current at 108.43 uA against the 108 uA budget.
+
 Behavioural model
 -----------------
 

@@ -115,12 +115,14 @@ six corners.
 
 | cell | source | pins |
 |---|---|---|
-| bias | xschem/bias.sch, typed out by xschem/bias.py | vdd vss iref ibias izref |
-| code_mirror | xschem/code_mirror.sch, typed out by xschem/code_mirror.py | vdd vss iref code0 code1 code2 code3 taila tailb pref vc |
-| floating_resistor | xschem/floating_resistor.sch, typed out by xschem/floating_resistor.py | vdd vss taila tailb pref a b vcas |
+| bias | xschem/bias.sch, typed out by xschem/bias.py | vdd vss iref ibias izref iclamp ilogic |
+| pin_input | xschem/pin_input.sch, typed out by xschem/pin_input.py | vdd vss ilogic in0 in1 in2 in3 out0 out1 out2 out3 |
+| code_mirror | xschem/code_mirror.sch, typed out by xschem/code_mirror.py | see the schematic |
+| floating_resistor | xschem/floating_resistor.sch, typed out by xschem/floating_resistor.py | see the schematic |
 | core | xschem/core.sch, hand-written; drawn by layout/core.tcl | vdd vss iref code0 code1 code2 code3 a b |
 | error_amp | xschem/error_amp.sch, typed out by xschem/error_amp.py | vdd vss inp inn out ibias |
 | zero_ref | xschem/zero_ref.sch, typed out by xschem/zero_ref.py | vdd vss ibias zref sense |
+| clamp | xschem/clamp.sch, typed out by xschem/clamp.py | vdd vss iclamp zref zero |
 | compensator | spice/compensator.spice, hand-written | vdd vss ref fb comp code0 code1 code2 code3 |
 
 The core is drawn (doc/layout.rst), and every testbench that holds it
