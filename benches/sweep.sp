@@ -26,9 +26,10 @@ set num_threads=1
 op
 let supply = v(vdd)
 set supply = "$&supply"
-* The codes are still 0 here, so pref is off and only the reference is checked.
+* pref runs at every code, so it is checked although the codes are still 0 here.
 let ref_v = v(xdut.iref)
-let alive = (v(xdut.xbias.rb) gt 0.1) and (v(xdut.xbias.rb) lt 0.4) and (ref_v gt 0.4) and (ref_v lt 1.2)
+let pref_vsg = supply - v(xdut.xcore.pref)
+let alive = (v(xdut.xbias.rb) gt 0.1) and (v(xdut.xbias.rb) lt 0.4) and (ref_v gt 0.4) and (ref_v lt 1.2) and (pref_vsg gt 0.45)
 if alive
 foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bit0 = $code - 2 * floor($code / 2)

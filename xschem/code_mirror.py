@@ -7,13 +7,15 @@ UNIT = dict(w="10u", l="10u")                 # 100 um2 unit at the longest L of
 DEGENERATION = dict(w="0.5e-6", l="400e-6")   # about 200 k, 0.13 V at tt under every unit
 FINGER = 8                                    # 8u/4u of cascode per unit
 REFERENCE = 3
+STEER = dict(w="2u", l="0.45u")
 BITS = 4
 
 sheet = Sheet("code_mirror",
               [("vdd", "inout"), ("vss", "inout"), ("iref", "in")]
               + [(f"code{bit}", "in") for bit in range(BITS)]
-              + [("taila", "out"), ("tailb", "out"), ("pref", "out"), ("vc", "out")],
-              note="I_u = iref / 3, taila = tailb = pref = 2 x code x I_u")
+              + [("taila", "out"), ("tailb", "out"), ("pref", "out"), ("vc", "out")]
+              + [(f"cb{bit}", "out") for bit in range(BITS)] + [("dump", "inout")],
+              note="I_u = iref / 3, taila = tailb = 2 x code x I_u, pref = 30 I_u")
 
 
 def degenerated(kind, prefix, count, drain, gate, source, note=None):
@@ -48,40 +50,53 @@ sheet.section("START-UP", "kick is high only while iref is below the trip of MKS
 sheet.pmos("MKP", "kick", "vss", "vdd", "0.5u", "80u", note="weak pull-up, about 0.5 uA while running")
 sheet.nmos("MKS", "kick", "iref", "vss", "4u", "1u", note="trips below the running iref at every corner")
 sheet.nmos("MKI", "vdd", "kick", "iref", "2u", "1u",
-           note="charges the 95 mirror gates on iref, which iref alone takes 11.6 us to do at ss_cold")
+           note="charges the 96 mirror gates on iref, which iref alone takes 11.6 us to do at ss_cold")
 
-# SWITCHES
-sheet.section("SWITCHES", "bit k drives the unit gates g_k to iref or to vss")
+# INVERTERS
+sheet.section("INVERTERS", "cb k is the complement of code k, for the dump switches and the cascode gates")
 for bit in range(BITS):
     if bit:
         sheet.column()
-    sheet.pmos(f"MIP{bit}", f"cb{bit}", f"code{bit}", "vdd", "1u", "0.4u")
-    sheet.nmos(f"MIN{bit}", f"cb{bit}", f"code{bit}", "vss", "0.5u", "0.45u")
-    sheet.nmos(f"MSW{bit}", "iref", f"code{bit}", f"g{bit}", "1u", "0.45u")
-    sheet.nmos(f"MSZ{bit}", f"g{bit}", f"cb{bit}", "vss", "0.5u", "0.45u")
-sheet.note("static switches on the gates carry no current, so they take no headroom from the tails")
+    sheet.pmos(f"MIP{bit}", f"cb{bit}", f"code{bit}", "vdd", "4u", "0.4u")
+    sheet.nmos(f"MIN{bit}", f"cb{bit}", f"code{bit}", "vss", "2u", "0.45u")
+sheet.note("strong enough that cb follows the pin within a few ns, as the tails and sources switch on both edges")
 
 # TAIL ARRAYS
 for name, output in [("A", "taila"), ("B", "tailb")]:
-    sheet.section(output.upper(), "bit k has 2 x 2^k degenerated units, drains straight on the tail")
+    sheet.section(output.upper(), "bit k has 2 x 2^k degenerated units on iref, steered into the tail or the dump")
     for bit in range(BITS):
         if bit:
             sheet.column()
-        degenerated("n", f"M{name}{bit}", 2 << bit, output, f"g{bit}", f"s{name.lower()}{bit}")
+        drain = f"d{name.lower()}{bit}"
+        degenerated("n", f"M{name}{bit}", 2 << bit, drain, "iref", f"s{name.lower()}{bit}")
+        sheet.column()
+        sheet.units("n", f"MT{name}{bit}", 1 << bit, output, f"code{bit}", drain, **STEER,
+                    note="one 2u/0.45u switch per two units, so every bit drops the same few mV")
+        sheet.units("n", f"MD{name}{bit}", 1 << bit, "dump", f"cb{bit}", drain, **STEER)
+
+# DUMP
+sheet.section("DUMP", "the clear bits' tail units sink the clear bits' PMOS sources here, near the tail level")
+degenerated("n", "MX", 1, "dump", "iref", "sx",
+            note="one unit more sink than the sources bring, so dump always leans on MDC and stays low")
+sheet.column()
+sheet.nmos("MDC", "vdd", "vc", "dump", "20u", "1u", ng=2,
+           note="supplies only the extra unit and the mismatch, dump sits about a Vgs below vc")
 
 # PREF ARRAY
-sheet.section("PREF", "bit k has 2 x 2^k degenerated units under one cascode, the same as a tail")
+sheet.section("PREF", "30 degenerated units on iref under one cascode, pref is a fixed bias at the code-15 current")
 for bit in range(BITS):
     if bit:
         sheet.column()
-    degenerated("n", f"MP{bit}", 2 << bit, "xp", f"g{bit}", f"sp{bit}")
+    degenerated("n", f"MP{bit}", 2 << bit, "xp", "iref", f"sp{bit}")
 sheet.column()
 sheet.nmos("MPC", "pref", "vc", "xp", f"{30 * FINGER}u", "4u", ng=30,
-           note="one finger per unit at code 15, keeps the units near the tail drain voltage instead of pref")
+           note="one finger per unit, keeps the units near the tail drain voltage instead of pref")
 
 # SYMBOL
-sheet.symbol(200, 240, {"vdd": (0, -140), "vss": (0, 140), "iref": (-120, -60),
+sheet.symbol(200, 280, {"vdd": (0, -160), "vss": (0, 160), "iref": (-120, -60),
                         "code0": (-120, -20), "code1": (-120, 0), "code2": (-120, 20), "code3": (-120, 40),
-                        "taila": (120, -40), "tailb": (120, 0), "pref": (120, 40), "vc": (120, 80)})
+                        "taila": (120, -100), "tailb": (120, -60), "pref": (120, -20), "vc": (120, 20),
+                        "cb0": (120, 60), "cb1": (120, 80), "cb2": (120, 100), "cb3": (120, 120),
+                        "dump": (-120, 100)})
 
 sheet.write(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)

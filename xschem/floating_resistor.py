@@ -5,12 +5,16 @@ from sheet import Sheet
 
 PAIR = dict(w="4.5u", l="7.5u")
 DEGENERATION = dict(w="1e-6", l="35e-6")
-UNIT = dict(w="78u", l="6.5u", ng=6)
-CASCODE = dict(w="100u", l="1u", ng=10)
+SOURCE_W = 10.4
+SOURCE_L = "6.5u"
+CASCODE_W = 13.3
+GATE_SWITCH_W = 1
+BITS = 4
 
-PORTS = ("vdd", "vss", "taila", "tailb", "pref", "a", "b", "vcas")
+PORTS = ("vdd", "vss", "taila", "tailb", "pref", "a", "b", "vcas", "dump")
 
-sheet = Sheet("floating_resistor", [(name, "inout") for name in PORTS])
+sheet = Sheet("floating_resistor", [(name, "inout") for name in PORTS]
+              + [(f"{net}{bit}", "in") for net in ("code", "cb") for bit in range(BITS)])
 
 # PAIRS
 sheet.section("PAIRS")
@@ -27,37 +31,63 @@ sheet.rppd("RB1", "sb1", "tailb", **DEGENERATION, note="same as RA1")
 sheet.rppd("RB2", "sb2", "tailb", **DEGENERATION, note="same as RA1")
 
 # REFERENCE AND SOURCES
-sheet.section("REFERENCE AND SOURCES")
-sheet.pmos("MPR1", "xr", "pref", "vdd", **UNIT,
-           note="unit 78u/6.5u (507 um2), its match to the tail currents sets most of the offset")
-sheet.pmos("MPR2", "xr", "pref", "vdd", **UNIT,
-           note="two units at 2 I0 like a source, so the reference error falls by sqrt(2)")
-sheet.pmos("MCR1", "pref", "vcas", "xr", **CASCODE,
-           note="reference cascodes hold the units at the same VSD as the sources")
-sheet.pmos("MCR2", "pref", "vcas", "xr", **CASCODE, note="same as MCR1")
-sheet.column()
-sheet.pmos("MPA1", "xa", "pref", "vdd", **UNIT, note="unit, two per source for 2 I0")
-sheet.pmos("MPA2", "xa", "pref", "vdd", **UNIT, note="unit")
-sheet.pmos("MCA1", "a", "vcas", "xa", **CASCODE,
-           note="wide cascode for low Vdsat, the source stays saturated at 2.12 V with vdd at 2.7 V")
-sheet.pmos("MCA2", "a", "vcas", "xa", **CASCODE, note="same as MCA1")
-sheet.column()
-sheet.pmos("MPB1", "xb", "pref", "vdd", **UNIT, note="unit")
-sheet.pmos("MPB2", "xb", "pref", "vdd", **UNIT, note="unit")
-sheet.pmos("MCB1", "b", "vcas", "xb", **CASCODE, note="same as MCA1")
-sheet.pmos("MCB2", "b", "vcas", "xb", **CASCODE, note="same as MCA1")
+# Bit k of each terminal has 2^k source fingers that always run. Two
+# cascodes steer them into the terminal (gate gc k) or into dump (gate gn k),
+# so the sources never stop and their drains stay put on a code change.
+sheet.section("REFERENCE", "all 15 fingers on vcas at the code-15 current, so pref is a fixed bias")
+for bit in range(BITS):
+    if bit:
+        sheet.column()
+    fingers = 1 << bit
+    sheet.pmos(f"MPR{bit}", "xr", "pref", "vdd", f"{SOURCE_W * fingers:g}u", SOURCE_L, ng=fingers,
+               note=None if bit else "10.4u/6.5u fingers, 15 per terminal at the area of two 78u/6.5u units")
+    sheet.pmos(f"MCR{bit}", "pref", "vcas", "xr", f"{CASCODE_W * fingers:g}u", "1u", ng=fingers,
+               note=None if bit else "13.3u/1u per finger, the W/L of the former 100u/1u cascode")
+
+for name, output in [("A", "a"), ("B", "b")]:
+    sheet.section(f"SOURCE {name}", f"bit k: 2^k fingers, steered into {output} or dump")
+    for bit in range(BITS):
+        if bit:
+            sheet.column()
+        fingers = 1 << bit
+        node = f"x{name.lower()}{bit}"
+        sheet.pmos(f"MP{name}{bit}", node, "pref", "vdd", f"{SOURCE_W * fingers:g}u", SOURCE_L, ng=fingers)
+        sheet.pmos(f"MC{name}{bit}", output, f"gc{bit}", node, f"{CASCODE_W * fingers:g}u", "1u", ng=fingers)
+        sheet.pmos(f"MS{name}{bit}", "dump", f"gn{bit}", node, f"{CASCODE_W * fingers:g}u", "1u", ng=fingers)
+
+# CASCODE GATES
+sheet.section("CASCODE GATES", "bit k set: gc k on vcs and gn k on vdd, clear: the other way round")
+for bit in range(BITS):
+    if bit:
+        sheet.column()
+    width = f"{GATE_SWITCH_W * (1 << bit):g}u"
+    sheet.pmos(f"MSC{bit}", f"gc{bit}", f"cb{bit}", "vcs", width, "0.4u")
+    sheet.pmos(f"MHC{bit}", f"gc{bit}", f"code{bit}", "vdd", width, "0.4u")
+    sheet.pmos(f"MSN{bit}", f"gn{bit}", f"code{bit}", "vcs", width, "0.4u")
+    sheet.pmos(f"MHN{bit}", f"gn{bit}", f"cb{bit}", "vdd", width, "0.4u")
+sheet.note("widths follow each bit's cascode gate area, so every bit turns in about the same time")
 
 # CASCODE BIAS
 sheet.section("CASCODE BIAS")
-sheet.pmos("MPC", "nc", "pref", "vdd", "19.5u", "6.5u", ng=2,
-           note="quarter unit copies I0/4, so vcas follows the code")
+sheet.pmos("MPC", "nc", "pref", "vdd", "9.75u", "6.5u", ng=3,
+           note="copies I0/8 at the code-15 current, as every running finger carries its code-15 share")
 sheet.nmos("MN1", "nc", "nc", "vss", "2u", "4u", note="small sink mirror, its mismatch only moves vcas")
-sheet.nmos("MN2", "vcas", "nc", "vss", "2u", "4u", note="same as MN1")
-sheet.pmos("MPD", "vcas", "vcas", "vdd", "4u", "4u",
-           note="bias diode at I0/4, its VSG less the cascode VSG is the unit VSD")
+sheet.nmos("MN2", "vg", "nc", "vss", "2u", "4u", note="same as MN1")
+sheet.pmos("MPD", "vcas", "vcas", "vdd", "2u", "4u",
+           note="bias diode at I0/8, its VSG less the cascode VSG is the unit VSD")
+sheet.pmos("MPF", "vg", "vg", "vcas", "75u", "0.5u",
+           note="replica of MF at its current density, so vcs sits at vcas")
+
+# SWITCHED CASCODE LEVEL
+sheet.section("SWITCHED CASCODE LEVEL", "vcs follows vcas and sinks the gate charge of the cascodes that turn on")
+sheet.pmos("MPB", "vcs", "pref", "vdd", "5.2u", "6.5u", note="half a finger, I_u of bias")
+sheet.pmos("MF", "vss", "vg", "vcs", "40u", "0.5u",
+           note="follower, weak inversion at rest, its sink grows e-fold per 40 mV that a gate edge lifts vcs")
 
 # SYMBOL
-sheet.symbol(160, 200, {"vdd": (-40, -120), "vss": (0, 120), "taila": (-40, 120), "tailb": (40, 120),
-                        "pref": (40, -120), "a": (-100, 0), "b": (100, 0), "vcas": (100, 40)})
+sheet.symbol(160, 280, {"vdd": (-40, -160), "vss": (0, 160), "taila": (-40, 160), "tailb": (40, 160),
+                        "pref": (40, -160), "a": (-100, -40), "b": (100, -40), "vcas": (100, 0),
+                        "code0": (-100, 20), "code1": (-100, 40), "code2": (-100, 60), "code3": (-100, 80),
+                        "cb0": (100, 40), "cb1": (100, 60), "cb2": (100, 80), "cb3": (100, 100), "dump": (-100, 120)})
 
 sheet.write(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)
