@@ -79,7 +79,7 @@ sheet.section("DUMP", "the clear bits' tail units sink the clear bits' PMOS sour
 degenerated("n", "MX", 1, "dump", "iref", "sx",
             note="one unit more sink than the sources bring, so dump always leans on MDC and stays low")
 sheet.column()
-sheet.nmos("MDC", "vdd", "vc", "dump", "20u", "1u", ng=2,
+sheet.nmos("MDC", "vdd", "vc", "dump", "24u", "1u", ng=3,
            note="supplies only the extra unit and the mismatch, dump sits about a Vgs below vc")
 
 # PREF ARRAY

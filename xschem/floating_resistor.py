@@ -69,13 +69,13 @@ sheet.note("widths follow each bit's cascode gate area, so every bit turns in ab
 
 # CASCODE BIAS
 sheet.section("CASCODE BIAS")
-sheet.pmos("MPC", "nc", "pref", "vdd", "9.75u", "6.5u", ng=3,
-           note="copies I0/8 at the code-15 current, as every running finger carries its code-15 share")
+sheet.pmos("MPC", "nc", "pref", "vdd", "10.4u", "6.5u",
+           note="one source finger, 2 I_u at every code, as every running finger carries its code-15 share")
 sheet.nmos("MN1", "nc", "nc", "vss", "2u", "4u", note="small sink mirror, its mismatch only moves vcas")
 sheet.nmos("MN2", "vg", "nc", "vss", "2u", "4u", note="same as MN1")
 sheet.pmos("MPD", "vcas", "vcas", "vdd", "2u", "4u",
-           note="bias diode at I0/8, its VSG less the cascode VSG is the unit VSD")
-sheet.pmos("MPF", "vg", "vg", "vcas", "75u", "0.5u",
+           note="bias diode at 2 I_u, its VSG less the cascode VSG is the unit VSD")
+sheet.pmos("MPF", "vg", "vg", "vcas", "80u", "0.5u",
            note="replica of MF at its current density, so vcs sits at vcas")
 
 # SWITCHED CASCODE LEVEL
