@@ -82,26 +82,31 @@ proc kind {name type args} {
 # the generator's gate via and take source and drain down to a lower channel.
 set mos {guard 0 botc 0 viagate 0}
 set short {guard 0 botc 0 viagate 100}
-set downward {ninv nswitch pinv}
-kind tail sg13_hv_nmos w 10 l 10 nf 1 {*}$mos            ;# tail, reference and pref units
+set downward {ninv nsteer pinv pfollow pswitch1 pswitch2 pswitch4 pswitch8}
+kind tail sg13_hv_nmos w 10 l 10 nf 1 {*}$mos            ;# tail, reference, pref and dump units
 kind rsource rppd w 0.5 l 400 nx 1 guard 0 bar 0         ;# unit degeneration, 800 squares
 kind pair sg13_hv_nmos w 4.5 l 7.5 nf 1 {*}$mos
 kind rpair rppd w 1 l 35 nx 1 guard 0 bar 0
-kind psource sg13_hv_pmos w 26 l 6.5 nf 3 {*}$mos         ;# 78u/6.5u as three fingers
-kind pcascode sg13_hv_pmos w 20 l 1 nf 5 {*}$mos          ;# 100u/1u as five fingers
+kind psource sg13_hv_pmos w 10.4 l 6.5 nf 1 {*}$mos       ;# one source finger, also MPC of the resistor
+kind pcascode sg13_hv_pmos w 13.3 l 1 nf 1 {*}$mos        ;# one cascode finger
 kind nrefcas sg13_hv_nmos w 8 l 4 nf 3 {*}$mos            ;# MRC, 24u/4u
 kind nprefcas sg13_hv_nmos w 8 l 4 nf 15 {*}$mos          ;# MPC, 240u/4u as two of these, each low enough for its taps
 kind nlift sg13_hv_nmos w 2 l 10 nf 1 {*}$mos             ;# MGB
 kind nkicksink sg13_hv_nmos w 4 l 1 nf 1 {*}$mos
 kind nkick sg13_hv_nmos w 2 l 1 nf 1 {*}$mos
 kind ncasbias sg13_hv_nmos w 2 l 4 nf 1 {*}$mos           ;# MN1, MN2
-kind ninv sg13_hv_nmos w 0.5 l 0.45 nf 1 {*}$short
-kind nswitch sg13_hv_nmos w 1 l 0.45 nf 1 {*}$short
+kind ndump sg13_hv_nmos w 8 l 1 nf 3 {*}$mos              ;# MDC, 24u/1u
+kind ninv sg13_hv_nmos w 2 l 0.45 nf 1 {*}$short
+kind nsteer sg13_hv_nmos w 2 l 0.45 nf 1 {*}$short        ;# one tail or dump switch per two units
 kind pgate sg13_hv_pmos w 4 l 8 nf 1 {*}$mos              ;# MGP, MGM
 kind pkick sg13_hv_pmos w 0.5 l 80 nf 1 {*}$mos
-kind pinv sg13_hv_pmos w 1 l 0.4 nf 1 {*}$short
-kind pcasref sg13_hv_pmos w 6.5 l 6.5 nf 3 {*}$mos        ;# MPC of the resistor, 19.5u/6.5u; odd nf, as the generator labels the last drain only then
-kind pcasdiode sg13_hv_pmos w 4 l 4 nf 1 {*}$mos          ;# MPD
+kind pinv sg13_hv_pmos w 4 l 0.4 nf 1 {*}$short
+kind pcasdiode sg13_hv_pmos w 2 l 4 nf 1 {*}$mos          ;# MPD
+kind phalf sg13_hv_pmos w 5.2 l 6.5 nf 1 {*}$mos          ;# MPB, half a source finger
+kind pfollow sg13_hv_pmos w 10 l 0.5 nf 1 {*}$short       ;# MF as four, MPF as eight
+foreach width {1 2 4 8} {
+    kind pswitch$width sg13_hv_pmos w $width l 0.4 nf 1 {*}$short   ;# cascode gate switches
+}
 
 # ROWS
 # A device is {kind drain gate source} or {kind top bottom} for a resistor.
@@ -115,7 +120,8 @@ proc row {well devices} {
 }
 
 # Source resistors: one row about its centre, mirror pairs of one group,
-# sgb and one sr unit in the middle, two dummies at each end.
+# sgb and one sr unit in the middle, two dummies at the right end, and at
+# the left end one dummy and the dump unit's resistor.
 proc spread {order counts} {
     # Hands out slots in the given order so that each group is spread in
     # proportion to its size over the whole order (largest remainder first).
@@ -163,7 +169,7 @@ set half {}
 for {set i [expr {$bankpairs - 1}]} {$i >= 0} {incr i -1} {
     lappend half [list rsource [dict get $inner $i] vss]
 }
-set bank [list {rsource vss vss} {rsource vss vss}]
+set bank [list {rsource vss vss} {rsource sx vss}]
 lappend bank {*}$half {rsource sgb vss} {rsource sr vss} {*}[lreverse $half]
 lappend bank {rsource vss vss} {rsource vss vss}
 row sub $bank
@@ -203,13 +209,15 @@ setpair [lindex $slots end-1] dummy
 foreach {slot group} [spread [lrange $slots 2 end-2] $bitgroups] {
     setpair $slot $group
 }
+lassign [lindex $slots end] radius r c
+dict set cells [list $r $c] x
 proc unit {group} {
     switch -glob $group {
         r { return {tail xr iref sr} }
         g { return {tail gd iref sg} }
-        a? { return [list tail taila g[string index $group 1] s$group] }
-        b? { return [list tail tailb g[string index $group 1] s$group] }
-        p? { return [list tail xp g[string index $group 1] s$group] }
+        x { return {tail dump iref sx} }
+        a? - b? { return [list tail d$group iref s$group] }
+        p? { return [list tail xp iref s$group] }
         default { return {tail vss vss vss} }
     }
 }
@@ -234,25 +242,95 @@ row sub {{rpair vss vss} {rpair xa1 taila} {rpair xb1 tailb} {rpair xb2 tailb} {
 row sub {{pair vss vss vss} {pair a a xa1} {pair b b xb2} {pair vss vss vss}}
 row sub {{pair vss vss vss} {pair a a xb1} {pair b b xa2} {pair vss vss vss}}
 
-# PMOS CASCODES AND SOURCES
-# A B R R B A, each source above its cascode.
-row well {{pcascode vdd vdd vdd} {pcascode a vcas xa} {pcascode b vcas xb} {pcascode pref vcas xrf}
-    {pcascode pref vcas xrf} {pcascode b vcas xb} {pcascode a vcas xa} {pcascode vdd vdd vdd}}
-row well {{psource vdd vdd vdd} {psource xa pref vdd} {psource xb pref vdd} {psource xrf pref vdd}
-    {psource xrf pref vdd} {psource xb pref vdd} {psource xa pref vdd} {psource vdd vdd vdd}}
+# PMOS SOURCES AND CASCODES
+# Two rows of source fingers, the second the first turned about the centre,
+# so every bit of a, b and the reference has the array's centroid. Bit 0 of
+# a and b take mirrored places next to the centre, where the reference's bit
+# 0 and a dummy sit. Each source row has its cascodes on the side away from
+# the other: two for a terminal's finger (terminal and dump), one for a
+# reference finger.
+set fingers {}
+foreach bit {3 2 1} {
+    set half [expr {1 << ($bit - 1)}]
+    lappend fingers A$bit $half B$bit $half R$bit $half
+}
+set slots {}
+for {set i 0} {$i < 21} {incr i} { lappend slots $i }
+set first {}
+foreach {slot group} [spread $slots $fingers] { lappend first $group }
+set first [linsert $first 10 A0 R0]
+set second [lreverse $first]
+lset second 11 dummy
+lset second 12 B0
 
-# MIRROR CASCODES, START-UP AND CODE SWITCHES
+proc sourcefinger {group} {
+    if {$group eq "dummy"} { return {psource vdd vdd vdd} }
+    set terminal [string index $group 0]
+    set bit [string index $group 1]
+    if {$terminal eq "R"} { return {psource xrf pref vdd} }
+    return [list psource xs[string tolower $terminal]$bit pref vdd]
+}
+
+proc cascodes {group} {
+    if {$group eq "dummy"} { return {} }
+    set terminal [string index $group 0]
+    set bit [string index $group 1]
+    if {$terminal eq "R"} { return {{pcascode pref vcas xrf}} }
+    set x xs[string tolower $terminal]$bit
+    set out [expr {$terminal eq "A" ? "a" : "b"}]
+    return [list [list pcascode $out gc$bit $x] [list pcascode dump gn$bit $x]]
+}
+
+set pmosrows {}
+foreach order [list $first $second] {
+    set sources [list {psource vdd vdd vdd}]
+    set cascoderow [list {pcascode vdd vdd vdd}]
+    foreach group $order {
+        lappend sources [sourcefinger $group]
+        lappend cascoderow {*}[cascodes $group]
+    }
+    lappend sources {psource vdd vdd vdd}
+    lappend cascoderow {pcascode vdd vdd vdd}
+    lappend pmosrows $cascoderow $sources
+}
+row well [lindex $pmosrows 0]
+row well [lindex $pmosrows 1]
+row well [lindex $pmosrows 3]
+row well [lindex $pmosrows 2]
+
+# MIRROR CASCODES, START-UP, CASCODE GATES AND STEERING
+set inverters {}
+set gates {}
+foreach bit {0 1 2 3} {
+    lappend inverters [list pinv cb$bit code$bit vdd]
+    set width [expr {1 << $bit}]
+    lappend gates [list pswitch$width gc$bit cb$bit vcs] [list pswitch$width gc$bit code$bit vdd] \
+        [list pswitch$width gn$bit code$bit vcs] [list pswitch$width gn$bit cb$bit vdd]
+}
+set followers {}
+for {set i 0} {$i < 8} {incr i} { lappend followers {pfollow vg vg vcas} }
+for {set i 0} {$i < 4} {incr i} { lappend followers {pfollow vss vg vcs} }
+row well [list {pgate gd gd vdd} {pgate vc gd vdd} {pkick kick vss vdd} {*}$inverters \
+    {psource nc pref vdd} {pcasdiode vcas vcas vdd} {phalf vcs pref vdd} {*}$followers {*}$gates]
+
 set logic {}
 foreach bit {0 1 2 3} {
-    lappend logic [list ninv cb$bit code$bit vss] [list nswitch iref code$bit g$bit] \
-        [list ninv g$bit cb$bit vss]
+    lappend logic [list ninv cb$bit code$bit vss]
 }
-row well [list {pgate gd gd vdd} {pgate vc gd vdd} {pkick kick vss vdd} \
-    {pinv cb0 code0 vdd} {pinv cb1 code1 vdd} {pinv cb2 code2 vdd} {pinv cb3 code3 vdd} \
-    {pcasref nc pref vdd} {pcasdiode vcas vcas vdd}]
 row sub [list {nprefcas pref vc xp} {nprefcas pref vc xp} {nrefcas iref vc xr} {nlift vc vc sgb} \
     {nkicksink kick iref vss} {nkick vdd kick iref} {ncasbias nc nc vss} \
-    {ncasbias vcas nc vss} {*}$logic]
+    {ncasbias vg nc vss} {ndump vdd vc dump} {*}$logic]
+
+# One switch to the tail and one to dump for every two units, bit by bit.
+set steering {}
+foreach bit {0 1 2 3} {
+    for {set i 0} {$i < (1 << $bit)} {incr i} {
+        foreach tail {a b} {
+            lappend steering [list nsteer tail$tail code$bit d$tail$bit] [list nsteer dump cb$bit d$tail$bit]
+        }
+    }
+}
+row sub $steering
 
 # PLACEMENT
 load core -silent
@@ -524,7 +602,7 @@ proc spinelabel {net} {
 }
 foreach net $ports { spinelabel $net }
 port makeall
-foreach net {taila tailb pref vc vcas} { spinelabel $net }
+foreach net {taila tailb pref vc vcas kick} { spinelabel $net }
 foreach net $ports {
     if {$net ni $nets} { error "port $net has no spine" }
 }
