@@ -243,25 +243,27 @@ row sub {{pair vss vss vss} {pair a a xa1} {pair b b xb2} {pair vss vss vss}}
 row sub {{pair vss vss vss} {pair a a xb1} {pair b b xa2} {pair vss vss vss}}
 
 # PMOS SOURCES AND CASCODES
-# Two rows of source fingers, the second the first turned about the centre,
-# so every bit of a, b and the reference has the array's centroid. Bit 0 of
-# a and b take mirrored places next to the centre, where the reference's bit
-# 0 and a dummy sit. Each source row has its cascodes on the side away from
-# the other: two for a terminal's finger (terminal and dump), one for a
-# reference finger.
+# Four rows of twelve source fingers, the upper two the lower two turned
+# about the centre, so every bit of a, b and the reference has the block's
+# centroid. Bit 0 of a and b take mirrored places next to the centre, where
+# the reference's bit 0 and a dummy sit. The cascodes of the lower two rows
+# are drawn below them, those of the upper two above: two for a terminal's
+# finger (terminal and dump), one for a reference finger.
 set fingers {}
 foreach bit {3 2 1} {
     set half [expr {1 << ($bit - 1)}]
     lappend fingers A$bit $half B$bit $half R$bit $half
 }
+lappend fingers dummy 1
 set slots {}
-for {set i 0} {$i < 21} {incr i} { lappend slots $i }
-set first {}
-foreach {slot group} [spread $slots $fingers] { lappend first $group }
-set first [linsert $first 10 A0 R0]
-set second [lreverse $first]
-lset second 11 dummy
-lset second 12 B0
+for {set i 0} {$i < 22} {incr i} { lappend slots $i }
+set lower {}
+foreach {slot group} [spread $slots $fingers] { lappend lower $group }
+set lower [linsert $lower 17 A0 R0]
+set upper [lreverse $lower]
+lset upper 6 B0
+lset upper 5 dummy
+set sourcerows [list [lrange $lower 0 11] [lrange $lower 12 23] [lrange $upper 0 11] [lrange $upper 12 23]]
 
 proc sourcefinger {group} {
     if {$group eq "dummy"} { return {psource vdd vdd vdd} }
@@ -281,22 +283,24 @@ proc cascodes {group} {
     return [list [list pcascode $out gc$bit $x] [list pcascode dump gn$bit $x]]
 }
 
-set pmosrows {}
-foreach order [list $first $second] {
+set built {}
+foreach order $sourcerows {
     set sources [list {psource vdd vdd vdd}]
-    set cascoderow [list {pcascode vdd vdd vdd}]
+    set cascoderow {}
     foreach group $order {
         lappend sources [sourcefinger $group]
         lappend cascoderow {*}[cascodes $group]
     }
     lappend sources {psource vdd vdd vdd}
-    lappend cascoderow {pcascode vdd vdd vdd}
-    lappend pmosrows $cascoderow $sources
+    lappend built $sources $cascoderow
 }
-row well [lindex $pmosrows 0]
-row well [lindex $pmosrows 1]
-row well [lindex $pmosrows 3]
-row well [lindex $pmosrows 2]
+lassign $built first firstcascodes second secondcascodes third thirdcascodes fourth fourthcascodes
+row well [list {pcascode vdd vdd vdd} {*}$firstcascodes {*}$secondcascodes {pcascode vdd vdd vdd}]
+row well $first
+row well $second
+row well $third
+row well $fourth
+row well [list {pcascode vdd vdd vdd} {*}$thirdcascodes {*}$fourthcascodes {pcascode vdd vdd vdd}]
 
 # MIRROR CASCODES, START-UP, CASCODE GATES AND STEERING
 set inverters {}
@@ -311,15 +315,16 @@ set followers {}
 for {set i 0} {$i < 8} {incr i} { lappend followers {pfollow vg vg vcas} }
 for {set i 0} {$i < 4} {incr i} { lappend followers {pfollow vss vg vcs} }
 row well [list {pgate gd gd vdd} {pgate vc gd vdd} {pkick kick vss vdd} {*}$inverters \
-    {psource nc pref vdd} {pcasdiode vcas vcas vdd} {phalf vcs pref vdd} {*}$followers {*}$gates]
+    {psource nc pref vdd} {pcasdiode vcas vcas vdd} {phalf vcs pref vdd}]
+row well [list {*}$followers {*}$gates]
 
 set logic {}
 foreach bit {0 1 2 3} {
     lappend logic [list ninv cb$bit code$bit vss]
 }
-row sub [list {nprefcas pref vc xp} {nprefcas pref vc xp} {nrefcas iref vc xr} {nlift vc vc sgb} \
-    {nkicksink kick iref vss} {nkick vdd kick iref} {ncasbias nc nc vss} \
-    {ncasbias vg nc vss} {ndump vdd vc dump} {*}$logic]
+row sub {{nprefcas pref vc xp} {nprefcas pref vc xp}}
+row sub [list {nrefcas iref vc xr} {nlift vc vc sgb} {nkicksink kick iref vss} {nkick vdd kick iref} \
+    {ncasbias nc nc vss} {ncasbias vg nc vss} {ndump vdd vc dump} {*}$logic]
 
 # One switch to the tail and one to dump for every two units, bit by bit.
 set steering {}
