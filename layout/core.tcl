@@ -83,7 +83,7 @@ proc kind {name type args} {
 set mos {guard 0 botc 0 viagate 0}
 set short {guard 0 botc 0 viagate 100}
 set downward {ninv nsteer pinv pfollow pswitch1 pswitch2 pswitch4 pswitch8}
-kind tail sg13_hv_nmos w 10 l 10 nf 1 {*}$mos            ;# tail, reference, pref and dump units
+kind tail sg13_hv_nmos w 10 l 10 nf 1 {*}$mos            ;# tail, reference and pref units
 kind rsource rppd w 0.5 l 400 nx 1 guard 0 bar 0         ;# unit degeneration, 800 squares
 kind pair sg13_hv_nmos w 4.5 l 7.5 nf 1 {*}$mos
 kind rpair rppd w 1 l 35 nx 1 guard 0 bar 0
@@ -120,8 +120,8 @@ proc row {well devices} {
 }
 
 # Source resistors: one row about its centre, mirror pairs of one group,
-# sgb and one sr unit in the middle, two dummies at the right end, and at
-# the left end one dummy and the dump unit's resistor.
+# sgb and one sr unit in the middle, and at the ends the vcs tie and the
+# four resistors from dump to vss in place of dummies.
 proc spread {order counts} {
     # Hands out slots in the given order so that each group is spread in
     # proportion to its size over the whole order (largest remainder first).
@@ -169,9 +169,9 @@ set half {}
 for {set i [expr {$bankpairs - 1}]} {$i >= 0} {incr i -1} {
     lappend half [list rsource [dict get $inner $i] vss]
 }
-set bank [list {rsource vss vss} {rsource sx vss}]
+set bank [list {rsource vcs vcas} {rsource dump rd1} {rsource rd1 rd2}]
 lappend bank {*}$half {rsource sgb vss} {rsource sr vss} {*}[lreverse $half]
-lappend bank {rsource vss vss} {rsource vss vss}
+lappend bank {rsource rd2 rd3} {rsource rd3 vss}
 row sub $bank
 
 # TAIL ARRAY
@@ -209,13 +209,10 @@ setpair [lindex $slots end-1] dummy
 foreach {slot group} [spread [lrange $slots 2 end-2] $bitgroups] {
     setpair $slot $group
 }
-lassign [lindex $slots end] radius r c
-dict set cells [list $r $c] x
 proc unit {group} {
     switch -glob $group {
         r { return {tail xr iref sr} }
         g { return {tail gd iref sg} }
-        x { return {tail dump iref sx} }
         a? - b? { return [list tail d$group iref s$group] }
         p? { return [list tail xp iref s$group] }
         default { return {tail vss vss vss} }
@@ -246,9 +243,9 @@ row sub {{pair vss vss vss} {pair a a xb1} {pair b b xa2} {pair vss vss vss}}
 # Four rows of twelve source fingers, the upper two the lower two turned
 # about the centre, so every bit of a, b and the reference has the block's
 # centroid. Bit 0 of a and b take mirrored places next to the centre, where
-# the reference's bit 0 and a dummy sit. The cascodes of the lower two rows
-# are drawn below them, those of the upper two above: two for a terminal's
-# finger (terminal and dump), one for a reference finger.
+# the reference's bit 0 and a dummy sit. The cascodes are drawn in two rows
+# below the sources, next to the pairs: two for a terminal's finger
+# (terminal and dump), one for a reference finger.
 set fingers {}
 foreach bit {3 2 1} {
     set half [expr {1 << ($bit - 1)}]
@@ -294,13 +291,27 @@ foreach order $sourcerows {
     lappend sources {psource vdd vdd vdd}
     lappend built $sources $cascoderow
 }
+# The cascodes on b fill the right end of the row next to the pairs and
+# those on a the right end of the row above it, next to the spines, as the
+# length of the terminal tracks sets the load on zref and on zero.
 lassign $built first firstcascodes second secondcascodes third thirdcascodes fourth fourthcascodes
-row well [list {pcascode vdd vdd vdd} {*}$firstcascodes {*}$secondcascodes {pcascode vdd vdd vdd}]
+set inner {}
+set ona {}
+set onb {}
+foreach device [concat $firstcascodes $secondcascodes $thirdcascodes $fourthcascodes] {
+    switch [lindex $device 1] {
+        a { lappend ona $device }
+        b { lappend onb $device }
+        default { lappend inner $device }
+    }
+}
+set split [expr {[llength $inner] / 2}]
+row well [list {pcascode vdd vdd vdd} {*}[lrange $inner 0 [expr {$split - 1}]] {*}$onb {pcascode vdd vdd vdd}]
+row well [list {pcascode vdd vdd vdd} {*}[lrange $inner $split end] {*}$ona {pcascode vdd vdd vdd}]
 row well $first
 row well $second
 row well $third
 row well $fourth
-row well [list {pcascode vdd vdd vdd} {*}$thirdcascodes {*}$fourthcascodes {pcascode vdd vdd vdd}]
 
 # MIRROR CASCODES, START-UP, CASCODE GATES AND STEERING
 set inverters {}
@@ -391,11 +402,11 @@ proc netof {device label} {
 # to the two ends, apart from each other.
 proc ordered {nets} {
     set result {}
-    if {"a" in $nets} { lappend result a - }
+    if {"b" in $nets} { lappend result b - }
     foreach net [lsort $nets] {
         if {$net ni {a b taila tailb}} { lappend result $net }
     }
-    foreach net {taila tailb b} {
+    foreach net {taila tailb a} {
         if {$net in $nets} { lappend result - $net }
     }
     if {[lindex $result end] eq "-"} { set result [lrange $result 0 end-1] }

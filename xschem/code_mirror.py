@@ -50,7 +50,7 @@ sheet.section("START-UP", "kick is high only while iref is below the trip of MKS
 sheet.pmos("MKP", "kick", "vss", "vdd", "0.5u", "80u", note="weak pull-up, about 0.5 uA while running")
 sheet.nmos("MKS", "kick", "iref", "vss", "4u", "1u", note="trips below the running iref at every corner")
 sheet.nmos("MKI", "vdd", "kick", "iref", "2u", "1u",
-           note="charges the 96 mirror gates on iref, which iref alone takes 11.6 us to do at ss_cold")
+           note="charges the 95 mirror gates on iref, which iref alone takes 11.6 us to do at ss_cold")
 
 # INVERTERS
 sheet.section("INVERTERS", "cb k is the complement of code k, for the dump switches and the cascode gates")
@@ -76,11 +76,13 @@ for name, output in [("A", "taila"), ("B", "tailb")]:
 
 # DUMP
 sheet.section("DUMP", "the clear bits' tail units sink the clear bits' PMOS sources here, near the tail level")
-degenerated("n", "MX", 1, "dump", "iref", "sx",
-            note="one unit more sink than the sources bring, so dump always leans on MDC and stays low")
+for index, (top, bottom) in enumerate([("dump", "rd1"), ("rd1", "rd2"), ("rd2", "rd3"), ("rd3", "vss")]):
+    sheet.rppd(f"RD{index}", top, bottom, **DEGENERATION,
+               note=None if index else "four unit resistors, about 0.8 M, give dump a DC path both ways")
 sheet.column()
 sheet.nmos("MDC", "vdd", "vc", "dump", "24u", "1u", ng=3,
-           note="supplies only the extra unit and the mismatch, dump sits about a Vgs below vc")
+           note="supplies the resistors and the mismatch, dump sits about a Vgs below vc")
+sheet.note("a balance of two large currents alone left dump without a DC operating point that the solver could find")
 
 # PREF ARRAY
 sheet.section("PREF", "30 degenerated units on iref under one cascode, pref is a fixed bias at the code-15 current")

@@ -83,6 +83,8 @@ sheet.section("SWITCHED CASCODE LEVEL", "vcs follows vcas and sinks the gate cha
 sheet.pmos("MPB", "vcs", "pref", "vdd", "5.2u", "6.5u", note="half a finger, I_u of bias")
 sheet.pmos("MF", "vss", "vg", "vcs", "40u", "0.5u",
            note="follower, weak inversion at rest, its sink grows e-fold per 40 mV that a gate edge lifts vcs")
+sheet.rppd("RCS", "vcs", "vcas", w="0.5e-6", l="400e-6",
+           note="ties vcs to vcas at DC, so the operating point no longer rests on the follower alone")
 
 # SYMBOL
 sheet.symbol(160, 280, {"vdd": (-40, -160), "vss": (0, 160), "taila": (-40, 160), "tailb": (40, 160),
