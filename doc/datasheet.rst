@@ -61,7 +61,8 @@ inside. Cp is the user's.
      - amplifier output and top of Cz, 0.5 V to vdd - 0.5 V
    * - code0 to code3
      - input
-     - static CMOS levels on vdd, code0 is the least significant bit
+     - CMOS levels from a logic supply of 1.0 V to vdd, code0 is the least
+       significant bit, see Pin levels
 
 Operating conditions
 --------------------
@@ -565,6 +566,115 @@ Cz at 2 I0 and then settles with R Cz (3.2 us at code 1). The times are to
 within 10 mV of the final value with comp held still. In a closed loop the
 controller's soft-start usually outlasts them. The record holds ss_hot and
 ff_cold as well, and the longest is 36.9 us (code 1, ss_hot, from ground).
+
+Behaviour in a running buck
+---------------------------
+
+Code changes
+~~~~~~~~~~~~
+
+The code may change while the converter regulates. Every mirror unit stays
+on iref at every code, and each bit's tail units and PMOS source fingers are
+steered, on one edge, between the resistor and an internal node (dump) where
+the clear bits' sources feed the clear bits' tail units. The supply current
+therefore does not depend on the code, and no gate charge is taken from
+iref. The code-step bench closes the buck of Buck loop below around the
+compensator on transistors and steps all four pins on one 5 ns edge through
+1 kOhm, from a low code to a high one and back (1 and 8, 1 and 15, 7 and 8,
+7 and 15). Over the six corners (run CI, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - limit
+     - worst
+     - where
+   * - vout beyond its settled value
+     - 0.5 %
+     - @CSV@
+     - @CSVW@
+   * - comp beyond its settled value
+     - 100 mV
+     - @CSC@
+     - @CSCW@
+   * - highest level of the start-up kick node
+     - 0.5 V
+     - @CSK@
+     - @CSKW@
+
+The pins must change together, as one word from the controller's register.
+A change between two running codes must never pass through code 0.
+
+Code 0
+~~~~~~
+
+Code 0 opens the resistor, and the loop is left without its zero. It is
+meant for a stopped converter only. In a running buck the loop oscillates
+from rail to rail: with the code held at 0 for 30 us between two stretches
+at code 15, comp swung from @C0CL@ to @C0CH@ V and vout from @C0VL@ to
+@C0VH@ V (``signoff sim signoff/begonia.toml code_step --corner tt --at
+low=15 --at high=0``, extracted core). After code 0, node zero has drifted
+and settles through R as it does after power-up (Large-signal limits).
+
+Pin levels
+~~~~~~~~~~
+
+Each code pin drives the gate of a small NMOS input device against a load of
+about 60 nA mirrored from the bias, followed by an inverter on vdd, so a pin
+draws no current and the stage draws its load current only while the pin
+is high, at any high level. A pin reads any high from 1.0 V to vdd and any
+low up to 0.3 V at every corner (its switching point runs from 0.53 V, fast
+and hot, to 0.73 V, slow and cold). The stage takes 185 to 230 ns from a pin
+edge to the core at tt, equal for both edges, so the bits of one word change
+together. The levels rows (run CI) hold R at codes 1 and 15 within 0.1 % and
+the supply current at code 15 within 2 uA of their values at vdd levels,
+with highs of 1.2 V and 1.0 V and with lows of 0.3 V: the worst deviations
+are @LVR@ % and @LVI@ uA.
+
+Node zero clamp
+~~~~~~~~~~~~~~~
+
+The resistor carries at most 2 I0, so a fast swing of comp couples through
+Cz onto zero. A clamp holds zero between the rails: a PMOS to vss and an
+NMOS to vdd, both with their sources on zero and their gates set from zref
+by replicas at one clamp bias unit through long rppd offsets. Their knees
+(1 uA) lie 0.37 to 0.66 V below and 0.31 to 0.48 V above zref over the
+corners, outside the resistor's terminal window, and their growth with
+temperature follows the subthreshold slope. Inside the window the clamp
+draws @CLL@ nA at most (at zref - 100 mV and + 60 mV) and adds about 7 fF
+on zero. With comp driven from the top of its range to the bottom and back
+as fast as the amplifier slews (run CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - limit
+     - worst
+     - where
+   * - lowest zero
+     - -0.2 V
+     - @ZF@
+     - @ZFW@
+   * - vdd + 0.2 V less the highest zero
+     - 0 V
+     - @ZC@
+     - @ZCW@
+   * - settling of zero within 1 % of zref, code 15
+     - 10 us
+     - @ZS15@
+     - @ZS15W@
+   * - settling of zero within 1 % of zref, code 1
+     - 10 us
+     - @ZS1@
+     - @ZS1W@
+
+At code 1 zero settles in more than 10 us. After the swing it returns
+through R, first at 2 I0 and then with R Cz (3.2 us at tt, up to about
+4.3 us on the slow corners), so settling within 10 us would need a knee
+near 0.14 V, well inside the terminal window. The row stays open in
+signoff/pending (Design failures, Clamp on zero).
 
 Behavioural model
 -----------------

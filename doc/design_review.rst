@@ -275,8 +275,8 @@ part not built yet.
      - serious
      - A clamp on zero that conducts only outside the resistor's window,
        its knees derived from zref.
-     - rows zero_floor, zero_ceiling, zero_settling and clamp_leakage at
-       every corner
+     - rows zero_floor, zero_ceiling, clamp_load_low and clamp_load_high
+       at every corner; row zero_settling, open at code 1 (signoff/pending)
    * - 27
      - ``make`` on a fresh clone failed, because the core's layout was not
        built before the sweep.
@@ -395,4 +395,4 @@ part not built yet.
      - serious
      - An input stage per pin, an NMOS against a load limited by the bias,
        reads any high from 1.0 V to vdd and any low up to 0.3 V.
-     - rows levels_r and levels_supply at every corner
+     - rows levels_r and levels_power at every corner

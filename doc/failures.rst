@@ -237,6 +237,53 @@ Testbenches
   2.6813 % at 120 mV on ff_cold_slowpassive). A ratio run now takes about
   4 s and a THD run about 9 s, against 10 and 17 s.
 
+Code changes in a running buck
+------------------------------
+
+* **Gate switches on the mirror units.** The first cut switched each bit's
+  NMOS units at their gates, between iref and vss. In the code-step bench
+  (tt, extracted core) a step from 1 to 15 and back moved vout by 3.69 % and
+  comp by 504 mV, and the start-up kick fired (2.06 V) as iref fell to
+  0.13 V. Bits turning off cut the tails in tens of ns while the PMOS
+  sources followed pref, several picofarads, in about 0.5 us, and bits
+  turning on took their gate charge from iref. Every unit now stays on iref
+  and its current is steered.
+* **Sources cut at their cascodes.** Switching each source bit's cascode
+  gate between vcas and vdd, with the sources cut while clear, threw comp by
+  +268/-240 mV on a 1 to 15 step (unity follower, schematic). The gate
+  charge of the cascodes turning on, near 1 pC, landed on vcas, which only a
+  2.4 uA diode holds, and vcas jumped 0.6 V for 150 ns and starved every
+  running cascode.
+* **Steering cascodes on a follower.** Pairing each terminal cascode with a
+  dump cascode did not help while both gates took their low level from
+  vcas, since the leaving gate is pulled up from vdd and returns no charge
+  to vcas. A weak-inversion follower for the low level brought the follower
+  bench's step to 25 mV, but in the running buck comp still moved 123 to
+  165 mV (tt, schematic): a gate that turns on still dumps about 0.5 pC into
+  the follower's node, which rose from 2.22 to 2.73 V for about 100 ns, so
+  the running sources sagged and zero dipped 155 mV. The cascodes now stay
+  on vcas, and rail-driven switches below them steer each bit (21 to 39 mV
+  on comp at tt on the schematic).
+* **Dump as a current balance.** Feeding the clear bits' PMOS current to the
+  clear bits' tail units keeps the supply current at the code-15 figure, but
+  the node dump then rests on a balance of two large currents. With one
+  extra unit sink and MDC alone, the extracted core had no DC operating
+  point at some crossings, and four unit rppd to vss did not cure it.
+* **Layout net names.** Naming the per-bit source nodes xa1 and xb2 shorted
+  them to the pair source nets of the same name, and LVS failed. They are
+  xs* in the layout.
+* **Terminal wiring.** Spreading 15 cascode fingers per terminal over two
+  rows raised b's wire load from 67 to 142 fF, and zref's phase margin fell
+  to 49.5 deg. Gathering b's cascodes at the end of the row next to the
+  pairs, with b on the first track and spine, brought b back to 66 fF.
+* **Offset samples.** The 30 fixed-seed samples are one draw of every
+  device's mismatch, and any added device moves the draw. Over 80 other
+  seeds the landed core and the steered core both give 1.9 to 2.0 mV sigma
+  and |mean| + 3 sigma of 6.1 to 6.4 mV at code 15, while the fixed 30
+  samples of one netlist read 8.3 mV. A 24 mV gap between the follower's
+  level and vcas added 0.2 mV of systematic offset, which an exact-density
+  replica removed.
+
 Pin inputs
 ----------
 

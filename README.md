@@ -9,10 +9,16 @@ its own class-AB buffer. The resistor is two NMOS differential pairs with
 rppd source degeneration and diode-connected devices on each terminal, so
 R = Rs + 1/gm. Its bias current I0 comes from a constant-gm beta multiplier on
 an rppd resistor Rb, which makes gm follow 1/Rb, so the ratio R/Rb holds over
-process, supply and temperature. Four static code pins step I0 in binary
-weights, from R near 160 kOhm at code 1 to about 41 kOhm at code 15. Code 0
-opens the resistor. zref tracks a replica of one pair device at the code-15
-current density, so the resistor keeps its headroom whatever ref and comp do.
+process, supply and temperature. Four code pins step I0 in binary weights,
+from R near 160 kOhm at code 1 to about 41 kOhm at code 15. They take logic
+levels from 1.0 V to vdd through input stages of their own, and they may
+change while the buck runs: every mirror unit stays on, and each bit's tail
+units and PMOS source fingers are steered on one edge between the resistor
+and an internal node, so no bias node moves. Code 0 opens the resistor and
+is for a stopped converter only. zref tracks a replica of one pair device at
+the code-15 current density, so the resistor keeps its headroom whatever ref
+and comp do, and a clamp keeps node zero between the rails when comp swings
+faster than the resistor's current can follow.
 
 ```
         vdd ----+-------------------+-------------------------------------+
@@ -152,8 +158,8 @@ python3 -m pip install -r requirements.txt
 
 Then:
 
-- `make` netlists every cell and runs the whole compensator at tt, printing R
-  at every code (bench `sweep`).
+- `make` netlists every cell, draws the core and runs the whole compensator
+  at tt, printing R at every code (bench `sweep`).
 - `make layout` draws the core into build/layout/core.gds, and
   `make layout-plot` draws doc/core_layout.png from it.
 - `make test` runs the pytest tests of the measurement and layout scripts and
