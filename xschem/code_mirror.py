@@ -14,7 +14,7 @@ sheet = Sheet("code_mirror",
               [("vdd", "inout"), ("vss", "inout"), ("iref", "in")]
               + [(f"code{bit}", "in") for bit in range(BITS)]
               + [("taila", "out"), ("tailb", "out"), ("pref", "out"), ("vc", "out")]
-              + [(f"cb{bit}", "out") for bit in range(BITS)] + [("dump", "inout")],
+              + [(f"cb{bit}", "out") for bit in range(BITS)] + [("dump", "inout"), ("kick", "out")],
               note="I_u = iref / 3, taila = tailb = 2 x code x I_u, pref = 30 I_u")
 
 
@@ -76,12 +76,10 @@ for name, output in [("A", "taila"), ("B", "tailb")]:
 
 # DUMP
 sheet.section("DUMP", "the clear bits' tail units sink the clear bits' PMOS sources here, near the tail level")
-for index, (top, bottom) in enumerate([("dump", "rd1"), ("rd1", "rd2"), ("rd2", "rd3"), ("rd3", "vss")]):
-    sheet.rppd(f"RD{index}", top, bottom, **DEGENERATION,
-               note=None if index else "four unit resistors, about 0.8 M, give dump a DC path both ways")
-sheet.column()
 sheet.nmos("MDC", "vdd", "vc", "dump", "24u", "1u", ng=3,
-           note="supplies the resistors and the mismatch, dump sits about a Vgs below vc")
+           note="supplies the mismatch when the sinks win, dump sits about a Vgs below vc")
+sheet.pmos("MDS", "vss", "vss", "dump", "2u", "1u",
+           note="sinking follower, off at rest, takes the mismatch when the sources win")
 sheet.note("a balance of two large currents alone left dump without a DC operating point that the solver could find")
 
 # PREF ARRAY
@@ -99,6 +97,6 @@ sheet.symbol(200, 280, {"vdd": (0, -160), "vss": (0, 160), "iref": (-120, -60),
                         "code0": (-120, -20), "code1": (-120, 0), "code2": (-120, 20), "code3": (-120, 40),
                         "taila": (120, -100), "tailb": (120, -60), "pref": (120, -20), "vc": (120, 20),
                         "cb0": (120, 60), "cb1": (120, 80), "cb2": (120, 100), "cb3": (120, 120),
-                        "dump": (-120, 100)})
+                        "dump": (-120, 100), "kick": (-120, 120)})
 
 sheet.write(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)

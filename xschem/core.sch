@@ -16,6 +16,7 @@ C {iopin.sym} -500 -60 0 0 {name=p9 lab=b}
 T {CODE MIRROR} -120 -260 0 0 0.4 0.4 {}
 C {code_mirror.sym} 0 0 0 0 {name=xmirror}
 C {lab_pin.sym} -120 100 0 0 {name=l32 lab=dump}
+C {lab_pin.sym} -120 120 0 0 {name=l34 lab=kick}
 C {lab_pin.sym} 0 -160 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 160 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} -120 -60 0 0 {name=l3 lab=iref}

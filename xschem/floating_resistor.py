@@ -8,7 +8,7 @@ DEGENERATION = dict(w="1e-6", l="35e-6")
 SOURCE_W = 10.4
 SOURCE_L = "6.5u"
 CASCODE_W = 13.3
-GATE_SWITCH_W = 1
+SWITCH_W = 4
 BITS = 4
 
 PORTS = ("vdd", "vss", "taila", "tailb", "pref", "a", "b", "vcas", "dump")
@@ -31,9 +31,10 @@ sheet.rppd("RB1", "sb1", "tailb", **DEGENERATION, note="same as RA1")
 sheet.rppd("RB2", "sb2", "tailb", **DEGENERATION, note="same as RA1")
 
 # REFERENCE AND SOURCES
-# Bit k of each terminal has 2^k source fingers that always run. Two
-# cascodes steer them into the terminal (gate gc k) or into dump (gate gn k),
-# so the sources never stop and their drains stay put on a code change.
+# Bit k of each terminal has 2^k source fingers that always run under a
+# cascode on vcas. A pair of rail-driven switches below the cascode steers
+# them into the terminal (gate cb k) or into dump (gate code k), so no bias
+# node takes gate charge on a code change.
 sheet.section("REFERENCE", "all 15 fingers on vcas at the code-15 current, so pref is a fixed bias")
 for bit in range(BITS):
     if bit:
@@ -45,46 +46,28 @@ for bit in range(BITS):
                note=None if bit else "13.3u/1u per finger, the W/L of the former 100u/1u cascode")
 
 for name, output in [("A", "a"), ("B", "b")]:
-    sheet.section(f"SOURCE {name}", f"bit k: 2^k fingers, steered into {output} or dump")
+    sheet.section(f"SOURCE {name}", f"bit k: 2^k fingers under a fixed cascode, steered into {output} or dump")
     for bit in range(BITS):
         if bit:
             sheet.column()
         fingers = 1 << bit
         node = f"x{name.lower()}{bit}"
+        steer = f"y{name.lower()}{bit}"
         sheet.pmos(f"MP{name}{bit}", node, "pref", "vdd", f"{SOURCE_W * fingers:g}u", SOURCE_L, ng=fingers)
-        sheet.pmos(f"MC{name}{bit}", output, f"gc{bit}", node, f"{CASCODE_W * fingers:g}u", "1u", ng=fingers)
-        sheet.pmos(f"MS{name}{bit}", "dump", f"gn{bit}", node, f"{CASCODE_W * fingers:g}u", "1u", ng=fingers)
-
-# CASCODE GATES
-sheet.section("CASCODE GATES", "bit k set: gc k on vcs and gn k on vdd, clear: the other way round")
-for bit in range(BITS):
-    if bit:
-        sheet.column()
-    width = f"{GATE_SWITCH_W * (1 << bit):g}u"
-    sheet.pmos(f"MSC{bit}", f"gc{bit}", f"cb{bit}", "vcs", width, "0.4u")
-    sheet.pmos(f"MHC{bit}", f"gc{bit}", f"code{bit}", "vdd", width, "0.4u")
-    sheet.pmos(f"MSN{bit}", f"gn{bit}", f"code{bit}", "vcs", width, "0.4u")
-    sheet.pmos(f"MHN{bit}", f"gn{bit}", f"cb{bit}", "vdd", width, "0.4u")
-sheet.note("widths follow each bit's cascode gate area, so every bit turns in about the same time")
+        sheet.pmos(f"MC{name}{bit}", steer, "vcas", node, f"{CASCODE_W * fingers:g}u", "1u", ng=fingers)
+        sheet.pmos(f"MS{name}{bit}", output, f"cb{bit}", steer, f"{SWITCH_W * fingers:g}u", "0.4u", ng=fingers,
+                   note=None if bit else "4u/0.4u per finger, about 5 mV in series with the cascode drain")
+        sheet.pmos(f"MN{name}{bit}", "dump", f"code{bit}", steer, f"{SWITCH_W * fingers:g}u", "0.4u", ng=fingers,
+                   note=None if bit else "same as MSA0, small so its drain adds little to the terminal")
 
 # CASCODE BIAS
 sheet.section("CASCODE BIAS")
 sheet.pmos("MPC", "nc", "pref", "vdd", "10.4u", "6.5u",
            note="one source finger, 2 I_u at every code, as every running finger carries its code-15 share")
 sheet.nmos("MN1", "nc", "nc", "vss", "2u", "4u", note="small sink mirror, its mismatch only moves vcas")
-sheet.nmos("MN2", "vg", "nc", "vss", "2u", "4u", note="same as MN1")
+sheet.nmos("MN2", "vcas", "nc", "vss", "2u", "4u", note="same as MN1")
 sheet.pmos("MPD", "vcas", "vcas", "vdd", "2u", "4u",
            note="bias diode at 2 I_u, its VSG less the cascode VSG is the unit VSD")
-sheet.pmos("MPF", "vg", "vg", "vcas", "80u", "0.5u",
-           note="replica of MF at its current density, so vcs sits at vcas")
-
-# SWITCHED CASCODE LEVEL
-sheet.section("SWITCHED CASCODE LEVEL", "vcs follows vcas and sinks the gate charge of the cascodes that turn on")
-sheet.pmos("MPB", "vcs", "pref", "vdd", "5.2u", "6.5u", note="half a finger, I_u of bias")
-sheet.pmos("MF", "vss", "vg", "vcs", "40u", "0.5u",
-           note="follower, weak inversion at rest, its sink grows e-fold per 40 mV that a gate edge lifts vcs")
-sheet.rppd("RCS", "vcs", "vcas", w="0.5e-6", l="400e-6",
-           note="ties vcs to vcas at DC, so the operating point no longer rests on the follower alone")
 
 # SYMBOL
 sheet.symbol(160, 280, {"vdd": (-40, -160), "vss": (0, 160), "taila": (-40, 160), "tailb": (40, 160),
