@@ -82,7 +82,7 @@ proc kind {name type args} {
 # the generator's gate via and take source and drain down to a lower channel.
 set mos {guard 0 botc 0 viagate 0}
 set short {guard 0 botc 0 viagate 100}
-set downward {ninv nsteer pinv pfollow pswitch1 pswitch2 pswitch4 pswitch8}
+set downward {ninv nsteer pinv pswitch}
 kind tail sg13_hv_nmos w 10 l 10 nf 1 {*}$mos            ;# tail, reference and pref units
 kind rsource rppd w 0.5 l 400 nx 1 guard 0 bar 0         ;# unit degeneration, 800 squares
 kind pair sg13_hv_nmos w 4.5 l 7.5 nf 1 {*}$mos
@@ -102,11 +102,8 @@ kind pgate sg13_hv_pmos w 4 l 8 nf 1 {*}$mos              ;# MGP, MGM
 kind pkick sg13_hv_pmos w 0.5 l 80 nf 1 {*}$mos
 kind pinv sg13_hv_pmos w 4 l 0.4 nf 1 {*}$short
 kind pcasdiode sg13_hv_pmos w 2 l 4 nf 1 {*}$mos          ;# MPD
-kind phalf sg13_hv_pmos w 5.2 l 6.5 nf 1 {*}$mos          ;# MPB, half a source finger
-kind pfollow sg13_hv_pmos w 10 l 0.5 nf 1 {*}$short       ;# MF as four, MPF as eight
-foreach width {1 2 4 8} {
-    kind pswitch$width sg13_hv_pmos w $width l 0.4 nf 1 {*}$short   ;# cascode gate switches
-}
+kind pdumpsink sg13_hv_pmos w 2 l 1 nf 1 {*}$mos          ;# MDS
+kind pswitch sg13_hv_pmos w 1 l 0.4 nf 1 {*}$short        ;# one terminal or dump switch per finger
 
 # ROWS
 # A device is {kind drain gate source} or {kind top bottom} for a resistor.
@@ -120,8 +117,7 @@ proc row {well devices} {
 }
 
 # Source resistors: one row about its centre, mirror pairs of one group,
-# sgb and one sr unit in the middle, and at the ends the vcs tie and the
-# four resistors from dump to vss in place of dummies.
+# sgb and one sr unit in the middle, and three dummies at each end.
 proc spread {order counts} {
     # Hands out slots in the given order so that each group is spread in
     # proportion to its size over the whole order (largest remainder first).
@@ -169,9 +165,9 @@ set half {}
 for {set i [expr {$bankpairs - 1}]} {$i >= 0} {incr i -1} {
     lappend half [list rsource [dict get $inner $i] vss]
 }
-set bank [list {rsource vcs vcas} {rsource dump rd1} {rsource rd1 rd2}]
+set bank [list {rsource vss vss} {rsource vss vss} {rsource vss vss}]
 lappend bank {*}$half {rsource sgb vss} {rsource sr vss} {*}[lreverse $half]
-lappend bank {rsource rd2 rd3} {rsource rd3 vss}
+lappend bank {rsource vss vss} {rsource vss vss}
 row sub $bank
 
 # TAIL ARRAY
@@ -243,9 +239,9 @@ row sub {{pair vss vss vss} {pair a a xb1} {pair b b xa2} {pair vss vss vss}}
 # Four rows of twelve source fingers, the upper two the lower two turned
 # about the centre, so every bit of a, b and the reference has the block's
 # centroid. Bit 0 of a and b take mirrored places next to the centre, where
-# the reference's bit 0 and a dummy sit. The cascodes are drawn in two rows
-# below the sources, next to the pairs: two for a terminal's finger
-# (terminal and dump), one for a reference finger.
+# the reference's bit 0 and a dummy sit. The cascodes, one a finger, are
+# drawn in two rows below the sources, next to the pairs, with the switches
+# to the terminals at the right end of those rows.
 set fingers {}
 foreach bit {3 2 1} {
     set half [expr {1 << ($bit - 1)}]
@@ -275,34 +271,49 @@ proc cascodes {group} {
     set terminal [string index $group 0]
     set bit [string index $group 1]
     if {$terminal eq "R"} { return {{pcascode pref vcas xrf}} }
-    set x xs[string tolower $terminal]$bit
-    set out [expr {$terminal eq "A" ? "a" : "b"}]
-    return [list [list pcascode $out gc$bit $x] [list pcascode dump gn$bit $x]]
+    set t [string tolower $terminal]
+    return [list [list pcascode ys$t$bit vcas xs$t$bit]]
+}
+
+# the terminal and dump switches under one finger's cascode
+proc switches {group} {
+    if {$group eq "dummy"} { return {} }
+    set terminal [string index $group 0]
+    set bit [string index $group 1]
+    if {$terminal eq "R"} { return {} }
+    set t [string tolower $terminal]
+    return [list [list pswitch $t cb$bit ys$t$bit] [list pswitch dump code$bit ys$t$bit]]
 }
 
 set built {}
+set switching {}
 foreach order $sourcerows {
     set sources [list {psource vdd vdd vdd}]
     set cascoderow {}
+    set switchrow {}
     foreach group $order {
         lappend sources [sourcefinger $group]
         lappend cascoderow {*}[cascodes $group]
+        lappend switchrow {*}[switches $group]
     }
     lappend sources {psource vdd vdd vdd}
     lappend built $sources $cascoderow
+    lappend switching {*}$switchrow
 }
-# The cascodes on b fill the right end of the row next to the pairs and
+# The switches on b fill the right end of the row next to the pairs and
 # those on a the right end of the row above it, next to the spines, as the
-# length of the terminal tracks sets the load on zref and on zero.
+# length of the terminal tracks sets the load on zref and on zero. The dump
+# switches get a row of their own above the mirror cascodes.
 lassign $built first firstcascodes second secondcascodes third thirdcascodes fourth fourthcascodes
-set inner {}
+set inner [concat $firstcascodes $secondcascodes $thirdcascodes $fourthcascodes]
 set ona {}
 set onb {}
-foreach device [concat $firstcascodes $secondcascodes $thirdcascodes $fourthcascodes] {
+set ondump {}
+foreach device $switching {
     switch [lindex $device 1] {
         a { lappend ona $device }
         b { lappend onb $device }
-        default { lappend inner $device }
+        default { lappend ondump $device }
     }
 }
 set split [expr {[llength $inner] / 2}]
@@ -313,21 +324,14 @@ row well $second
 row well $third
 row well $fourth
 
-# MIRROR CASCODES, START-UP, CASCODE GATES AND STEERING
+# MIRROR CASCODES, START-UP, DUMP SWITCHES AND STEERING
 set inverters {}
-set gates {}
 foreach bit {0 1 2 3} {
     lappend inverters [list pinv cb$bit code$bit vdd]
-    set width [expr {1 << $bit}]
-    lappend gates [list pswitch$width gc$bit cb$bit vcs] [list pswitch$width gc$bit code$bit vdd] \
-        [list pswitch$width gn$bit code$bit vcs] [list pswitch$width gn$bit cb$bit vdd]
 }
-set followers {}
-for {set i 0} {$i < 8} {incr i} { lappend followers {pfollow vg vg vcas} }
-for {set i 0} {$i < 4} {incr i} { lappend followers {pfollow vss vg vcs} }
 row well [list {pgate gd gd vdd} {pgate vc gd vdd} {pkick kick vss vdd} {*}$inverters \
-    {psource nc pref vdd} {pcasdiode vcas vcas vdd} {phalf vcs pref vdd}]
-row well [list {*}$followers {*}$gates]
+    {psource nc pref vdd} {pcasdiode vcas vcas vdd} {pdumpsink vss vss dump}]
+row well $ondump
 
 set logic {}
 foreach bit {0 1 2 3} {
@@ -335,7 +339,7 @@ foreach bit {0 1 2 3} {
 }
 row sub {{nprefcas pref vc xp} {nprefcas pref vc xp}}
 row sub [list {nrefcas iref vc xr} {nlift vc vc sgb} {nkicksink kick iref vss} {nkick vdd kick iref} \
-    {ncasbias nc nc vss} {ncasbias vg nc vss} {ndump vdd vc dump} {*}$logic]
+    {ncasbias nc nc vss} {ncasbias vcas nc vss} {ndump vdd vc dump} {*}$logic]
 
 # One switch to the tail and one to dump for every two units, bit by bit.
 set steering {}

@@ -8,7 +8,7 @@ DEGENERATION = dict(w="1e-6", l="35e-6")
 SOURCE_W = 10.4
 SOURCE_L = "6.5u"
 CASCODE_W = 13.3
-SWITCH_W = 4
+SWITCH_W = 1
 BITS = 4
 
 PORTS = ("vdd", "vss", "taila", "tailb", "pref", "a", "b", "vcas", "dump")
@@ -56,9 +56,9 @@ for name, output in [("A", "a"), ("B", "b")]:
         sheet.pmos(f"MP{name}{bit}", node, "pref", "vdd", f"{SOURCE_W * fingers:g}u", SOURCE_L, ng=fingers)
         sheet.pmos(f"MC{name}{bit}", steer, "vcas", node, f"{CASCODE_W * fingers:g}u", "1u", ng=fingers)
         sheet.pmos(f"MS{name}{bit}", output, f"cb{bit}", steer, f"{SWITCH_W * fingers:g}u", "0.4u", ng=fingers,
-                   note=None if bit else "4u/0.4u per finger, about 5 mV in series with the cascode drain")
+                   note=None if bit else "1u/0.4u per finger, as the switch and its cascode drain load zref's output and 4u cost 5 deg of its margin")
         sheet.pmos(f"MN{name}{bit}", "dump", f"code{bit}", steer, f"{SWITCH_W * fingers:g}u", "0.4u", ng=fingers,
-                   note=None if bit else "same as MSA0, small so its drain adds little to the terminal")
+                   note=None if bit else "same as MSA0")
 
 # CASCODE BIAS
 sheet.section("CASCODE BIAS")
