@@ -44,7 +44,7 @@ rc3 c3s c3 1k
 
 .control
 set num_threads=1
-save v(out) v(comp) v(xdut.zero) v(xdut.zref) v(xdut.iref) v(xdut.xbias.rb) v(xdut.xcore.xmirror_kick)
+save v(out) v(comp) v(xdut.zero) v(xdut.zref) v(xdut.iref) v(xdut.xbias.rb) v(xdut.xcore.kick)
 tran 5n 62u 0 20n
 
 * SETTLED VALUES AND PEAKS
@@ -57,7 +57,7 @@ let comp_dev = abs(v(comp) - comp_rest)
 meas tran vout_peak max vout_dev from=2u to=62u
 meas tran comp_peak max comp_dev from=2u to=62u
 meas tran vout_last max vout_dev from=57u to=62u
-meas tran kick_max max v(xdut.xcore.xmirror_kick) from=0 to=62u
+meas tran kick_max max v(xdut.xcore.kick) from=0 to=62u
 meas tran ref_min min v(xdut.iref) from=0 to=62u
 meas tran zref_min min v(xdut.zref) from=0 to=62u
 meas tran zref_max max v(xdut.zref) from=0 to=62u
