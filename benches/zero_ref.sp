@@ -25,12 +25,11 @@ vcomp compsrc 0 {comp_v}
 rcomp compsrc comp 1k
 
 * LOOP BREAK
-* The inductor closes the loop at DC and opens it for AC, where the capacitor
-* drives sense from the test source. Both are altered to close the loop for
-* the output impedance run.
-lbreak zref sense 1e15
-cbreak sense test 1
-vtest test 0 dc 0 ac 1
+* Voltage injection in series with sense, which drives only the buffer's
+* input gate, so -v(zref)/v(sense) is the loop gain. The loop stays closed at
+* DC: a break by a large inductor and a capacitor let a failed solve fall
+* back to a transient one in which sense sat at 0 V and zref latched at vdd.
+vloop sense zref dc 0 ac 1
 
 * CURRENT INJECTION INTO ZREF
 vinj injsrc 0 dc 0 ac 0
@@ -84,9 +83,7 @@ if running
   end
 
   * Closed loop, 1 nA injected into zref through 1 GOhm.
-  alter lbreak = 1e-9
-  alter cbreak = 1e-18
-  alter vtest ac = 0
+  alter vloop ac = 0
   alter vinj ac = 1
   ac lin 1 1meg 1meg
   let zout_ohm = abs(v(zref) / (-i(vinj)))
