@@ -21,7 +21,7 @@ PMOS_UNIT = dict(w="2u", l="8u")
 PMOS_HALF = dict(w="2u", l="16u")
 PAIR = dict(w="8u", l="1u", ng=2)
 LOAD = dict(w="2u", l="1u")
-CC = dict(w="8.5u", l="8.5u")
+CC = dict(w="10.5u", l="10.5u")
 RZ_L = "150e-6"
 
 
@@ -55,7 +55,7 @@ sheet.nmos("M1", "dm", "sense", "tail", **PAIR,
 sheet.nmos("M2", "gp", "target", "tail", **PAIR, note="matched to M1, target on the non-inverting side")
 sheet.pmos("ML1", "dm", "dm", "vdd", **LOAD, note="small load, keeps the mirror pole above 150 MHz")
 sheet.pmos("ML2", "gp", "dm", "vdd", **LOAD)
-sheet.units("n", "MT", 4, "tail", "ibias", "vss", **NMOS_UNIT, note="MT: tail, 4 units set gm1 and the bandwidth")
+sheet.units("n", "MT", 6, "tail", "ibias", "vss", **NMOS_UNIT, note="MT: tail, 6 units set gm1 and the bandwidth")
 
 # CLASS AB CONTROL
 sheet.section("CLASS AB CONTROL")
@@ -79,7 +79,8 @@ sheet.pmos("MP", "zref", "gp", "vdd", "30u", "0.5u", ng=3,
            note="6 uA quiescent at tt, short L for a small gp capacitance, sources 18 uA with 0.3 V more VSG")
 sheet.nmos("MN", "zref", "gn", "vss", "16u", "0.5u", ng=4, note="6 uA quiescent at tt, wide for gm near 130 uS")
 sheet.cmim("CC", "cc", "gp", **CC,
-           note="about 0.11 pF Miller capacitor, the smallest that keeps 55 deg at the fast corners")
+           note="about 0.17 pF Miller capacitor, with the 6-unit tail it keeps 55 deg on b at ss_hot_fastpassive "
+               "and the loop fast enough for 400 Ohm at ff_cold_slowpassive")
 sheet.rppd("RZ", "zref", "cc", "1e-6", RZ_L,
            note="about 39 kOhm, puts the Miller zero in the left half plane near the output pole, rppd tracks 1/gm")
 
