@@ -248,9 +248,11 @@ part not built yet.
        zero. Bits turning on shared their gates' charge with iref, which
        fell to 0.12 V and fired the start-up kick.
      - serious
-     - Every mirror gate stays on iref. The tail units are steered per bit
-       and the PMOS sources are switched per bit with them, on one edge, so
-       pref and vcas are fixed bias nodes (Design failures, Code changes).
+     - Every mirror gate stays on iref. Each bit's tail units and PMOS
+       source fingers are steered on one edge by rail-driven switches,
+       between the resistor and a node where the clear bits' sources feed
+       the clear bits' tails, so pref and vcas are fixed and no bias node
+       takes gate charge (Design failures, Code changes in a running buck).
      - rows code_step_vout, code_step_comp and code_step_kick at every
        corner
    * - 24
@@ -302,8 +304,10 @@ part not built yet.
      - The zero_ref bench could pass a wrong figure from a transient
        operating point (sense at 0 V, zref at vdd).
      - moderate
-     - open: guards on sense, on zref's target and on the log
-     - signoff/pending
+     - The loop is opened by voltage injection in series with sense, so it
+       stays closed at DC and no solve falls back into the latched state.
+       open: guards on zref's target and on the log
+     - rows zref_phase_margin and zref_impedance; signoff/pending
    * - 31
      - The zref_step row never took the resistor to its limit: the peak
        current was 27 to 29 % of 2 I0.

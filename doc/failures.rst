@@ -225,6 +225,13 @@ Testbenches
   AC point reads 0.04 % below the old plus and minus 10 mV sweep at code 1,
   and the table of tt values was made again the same way.
 
+* **zero_ref bench latched at vdd.** With the steered core, the zero_ref
+  bench's operating point failed at ss_hot and ss_hot_fastpassive, and the
+  fallback transient solve, with sense held at 0 V by the 1 F capacitor of
+  the loop break, latched zref at vdd. A nodeset on zref mended one run of
+  three. The loop is now opened by a voltage source in series with sense,
+  which drives only a gate, so the loop stays closed at DC and every
+  operating point converges.
 * **CI time, the operating point solved twice.** The ratio bench solved
   an operating point for its guard and the AC analysis then solved its own,
   each through gmin stepping (2.9 s apiece at tt), and the THD bench solved
@@ -268,7 +275,25 @@ Code changes in a running buck
   clear bits' tail units keeps the supply current at the code-15 figure, but
   the node dump then rests on a balance of two large currents. With one
   extra unit sink and MDC alone, the extracted core had no DC operating
-  point at some crossings, and four unit rppd to vss did not cure it.
+  point at ff_cold_slowpassive, and four unit rppd to vss did not cure it,
+  nor did an NMOS diode on dump. A PMOS follower from dump to vss with its
+  gate on vss (MDS), off at rest, sinks the surplus when the sources win,
+  while MDC sources when the sinks win, and every run now converges.
+* **Switch width on the terminals.** The first rail-driven source switches,
+  4u/0.4u per finger, cut zref's phase margin at ss_hot_fastpassive, code
+  15, from 60.4 to 50.5 deg on the schematic, as an on switch puts its own
+  capacitance and the cascode drain behind it onto b. A sweep gave 26 deg at
+  40u, 54.0 at 2u, 55.1 at 1u and 55.0 at 0.75u, so the switches are 1u per
+  finger. The extracted core still read 49.0 deg, and zero_ref now has six
+  tail units and a 0.17 pF Miller capacitor (58.1 deg, 367 Ohm at worst).
+  A larger Miller capacitor alone raised the margin but took the output
+  impedance at ff_cold_slowpassive past 400 Ohm (407 Ohm for 55 deg), and a
+  larger zero resistor lowered the margin.
+* **A layout reorder that lost the operating point.** Placing each
+  terminal's cascodes and dump switches next to its terminal switches, to
+  shorten the steered nodes, widened the core to 259 um, and the core bench
+  at tt then reached its operating point only through the transient
+  fallback. The change was reverted.
 * **Layout net names.** Naming the per-bit source nodes xa1 and xb2 shorted
   them to the pair source nets of the same name, and LVS failed. They are
   xs* in the layout.
