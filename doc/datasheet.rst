@@ -581,7 +581,8 @@ therefore does not depend on the code, and no gate charge is taken from
 iref. The code-step bench closes the buck of Buck loop below around the
 compensator on transistors and steps all four pins on one 5 ns edge through
 1 kOhm, from a low code to a high one and back (1 and 8, 1 and 15, 7 and 8,
-7 and 15). Over the six corners (run CI, extracted core):
+7 and 15). Over the six corners (the CI run of commit e20a18d, extracted
+core), 22 of the 24 runs gave:
 
 .. list-table::
    :header-rows: 1
@@ -592,16 +593,21 @@ compensator on transistors and steps all four pins on one 5 ns edge through
      - where
    * - vout beyond its settled value
      - 0.5 %
-     - @CSV@
-     - @CSVW@
+     - 0.237 %
+     - ff_cold_slowpassive, 1 and 15
    * - comp beyond its settled value
      - 100 mV
-     - @CSC@
-     - @CSCW@
+     - 76.2 mV
+     - ss_hot_fastpassive, 1 and 15
    * - highest level of the start-up kick node
      - 0.5 V
-     - @CSK@
-     - @CSKW@
+     - 0.011 V
+     - ff_cold_slowpassive, 1 and 8
+
+The two runs at tt between 7 and 8 and between 7 and 15 gave no figure:
+their operating point failed and ngspice's transient fallback left the buck
+far from regulation (vout 2.37 V) before the first edge, so the bench's
+guard printed nothing. The same benches converge on the schematic.
 
 The pins must change together, as one word from the controller's register.
 A change between two running codes must never pass through code 0.
@@ -610,11 +616,12 @@ Code 0
 ~~~~~~
 
 Code 0 opens the resistor, and the loop is left without its zero. It is
-meant for a stopped converter only. In a running buck the loop oscillates
-from rail to rail: with the code held at 0 for 30 us between two stretches
-at code 15, comp swung from @C0CL@ to @C0CH@ V and vout from @C0VL@ to
-@C0VH@ V (``signoff sim signoff/begonia.toml code_step --corner tt --at
-low=15 --at high=0``, extracted core). After code 0, node zero has drifted
+meant for a stopped converter only. In a running buck the loop breaks into
+a sustained oscillation, which only the clamp on zero bounds: with the code
+held at 0 for 30 us between two stretches at code 15, comp swung from 1.27
+to 2.08 V and vout from 1.74 to 1.86 V, a steady swing after the first
+12 us (``signoff sim signoff/begonia.toml code_step --corner tt --at low=15
+--at high=0``, extracted core). After code 0, node zero has drifted
 and settles through R as it does after power-up (Large-signal limits).
 
 Pin levels
@@ -629,8 +636,11 @@ and hot, to 0.73 V, slow and cold). The stage takes 185 to 230 ns from a pin
 edge to the core at tt, equal for both edges, so the bits of one word change
 together. The levels rows (run CI) hold R at codes 1 and 15 within 0.1 % and
 the supply current at code 15 within 2 uA of their values at vdd levels,
-with highs of 1.2 V and 1.0 V and with lows of 0.3 V: the worst deviations
-are @LVR@ % and @LVI@ uA.
+with highs of 1.2 V and 1.0 V and with lows of 0.3 V. In the CI run of
+commit e20a18d every case held within 0.003 % and 0.002 uA except ss_cold,
+code 15, which read 5.80 % and 0.198 uA: there the operating point at the
+lower levels failed, and the transient fallback left dump at 0.65 V against
+0.98 V at vdd levels, although every bit read high.
 
 Node zero clamp
 ~~~~~~~~~~~~~~~
@@ -642,9 +652,9 @@ by replicas at one clamp bias unit through long rppd offsets. Their knees
 (1 uA) lie 0.37 to 0.66 V below and 0.31 to 0.48 V above zref over the
 corners, outside the resistor's terminal window, and their growth with
 temperature follows the subthreshold slope. Inside the window the clamp
-draws @CLL@ nA at most (at zref - 100 mV and + 60 mV) and adds about 7 fF
+draws 0.027 nA at most (at zref - 100 mV and + 60 mV) and adds about 7 fF
 on zero. With comp driven from the top of its range to the bottom and back
-as fast as the amplifier slews (run CI):
+as fast as the amplifier slews (the CI run of commit e20a18d):
 
 .. list-table::
    :header-rows: 1
@@ -655,20 +665,20 @@ as fast as the amplifier slews (run CI):
      - where
    * - lowest zero
      - -0.2 V
-     - @ZF@
-     - @ZFW@
+     - 1.29 V
+     - ff_cold, code 1
    * - vdd + 0.2 V less the highest zero
      - 0 V
-     - @ZC@
-     - @ZCW@
+     - 0.193 V
+     - ss_hot_fastpassive, code 1
    * - settling of zero within 1 % of zref, code 15
      - 10 us
-     - @ZS15@
-     - @ZS15W@
+     - 2.87 us
+     - ff_cold_slowpassive
    * - settling of zero within 1 % of zref, code 1
      - 10 us
-     - @ZS1@
-     - @ZS1W@
+     - 16.5 us
+     - ss_hot (10.2 us at ff_cold)
 
 At code 1 zero settles in more than 10 us. After the swing it returns
 through R, first at 2 I0 and then with R Cz (3.2 us at tt, up to about

@@ -54,6 +54,23 @@ bias, error_amp and zero_ref as schematics). The first rows are the
 specification's, the rest are the project's own. doc/datasheet.rst lists
 every row with its source and run.
 
+The present tree has not yet passed CI. A run of `time bash .ci/run` on a
+clean clone of commit e20a18d with an empty HOME (2026-12-26, 42.7 minutes,
+320 CPU-minutes against the 220 that CI allows) ended SIGNOFF FAIL on
+signoff/begonia.toml, before signoff/core.toml ran. On the extracted core
+several operating points fail and ngspice's transient fallback leaves the
+circuit in a wrong state, so these runs gave no figure or a wrong one: the
+amplifier rows at ss_cold and tt (code 15, ref 1.2 V and the level shifts),
+two code-step runs at tt, the levels row at ss_cold, code 15 (5.80 %), and
+the start-up rows at ff_cold, -40 C (time step too small), which also leaves
+the startup_disabled fault with nothing to catch. The same benches converge
+on the schematic. Every other row of that run was met, among them offset
+(5.79 mV), linearity (0.637 %), flatness (0.588 dB), ratio (4.72 %), power
+(106.1 uA), the zref rows (58.1 deg, 367 Ohm) and the clamp's floor,
+ceiling and load, and the converged code-step runs stayed within 0.237 % of
+vout, 76.2 mV of comp and 0.011 V on the kick node. The table below is
+still that of the landed commit 4832646.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
 | R/Rb within 8 % of its typical-corner value, untrimmed, extracted core | at most 8 | 4.7155 | % | ss_hot_fastpassive code=15 temp=125 vdd=3.3 | 0 | 4.7155 | met on the schematic | extracted core |
@@ -123,8 +140,8 @@ six corners.
 |---|---|---|
 | bias | xschem/bias.sch, typed out by xschem/bias.py | vdd vss iref ibias izref iclamp ilogic |
 | pin_input | xschem/pin_input.sch, typed out by xschem/pin_input.py | vdd vss ilogic in0 in1 in2 in3 out0 out1 out2 out3 |
-| code_mirror | xschem/code_mirror.sch, typed out by xschem/code_mirror.py | see the schematic |
-| floating_resistor | xschem/floating_resistor.sch, typed out by xschem/floating_resistor.py | see the schematic |
+| code_mirror | xschem/code_mirror.sch, typed out by xschem/code_mirror.py | vdd vss iref code0 code1 code2 code3 taila tailb pref vc cb0 cb1 cb2 cb3 dump kick |
+| floating_resistor | xschem/floating_resistor.sch, typed out by xschem/floating_resistor.py | vdd vss taila tailb pref a b vcas dump code0 code1 code2 code3 cb0 cb1 cb2 cb3 |
 | core | xschem/core.sch, hand-written; drawn by layout/core.tcl | vdd vss iref code0 code1 code2 code3 a b |
 | error_amp | xschem/error_amp.sch, typed out by xschem/error_amp.py | vdd vss inp inn out ibias |
 | zero_ref | xschem/zero_ref.sch, typed out by xschem/zero_ref.py | vdd vss ibias zref sense |
@@ -133,8 +150,9 @@ six corners.
 
 The core is drawn (doc/layout.rst), and every testbench that holds it
 simulates its extraction. The other blocks are simulated from their
-schematics. The pins vc and vcas of the leaves only name the nets that the
-testbenches probe.
+schematics. The pins vc, vcas and kick of the leaves only name the nets that
+the testbenches probe. The pin input stage sits in the compensator between
+its code pins and the core, and the clamp between zref and zero.
 
 The leaf schematics are written by short Python scripts on xschem/sheet.py,
 so edit a script and run it again rather than the schematic. `make test`
