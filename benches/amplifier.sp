@@ -18,13 +18,13 @@ xdut vdd 0 ref fb comp c0 c1 c2 c3 compensator
 xload comp 0 cap_cmim w=36.5u l=36.5u m=1
 
 * LOOP BREAK
-* The inductor closes the loop at DC and opens it for AC, where the capacitor
-* drives fb from the test source. vshift sets comp = ref + shift at DC, or
-* comp = vdd - top when top is given, to reach the ends of the output range.
-lbreak comp fbx 1e15
+* Voltage injection between comp and fb, which drives only the amplifier's
+* input gate, so -v(comp)/v(fb) is the loop gain and the loop stays closed at
+* DC, where a failed solve cannot fall back into a state with fb held apart.
+* vshift sets comp = ref + shift at DC, or comp = vdd - top when top is given,
+* to reach the ends of the output range.
+vtest fbx comp dc 0 ac 1
 vshift fbx fb dc {top > 0 ? vdd - top - ref : shift}
-cbreak fb test 1
-vtest test 0 dc 0 ac 1
 
 * CODE PINS
 vc0 c0s 0 {bit0*vdd}

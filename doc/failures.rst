@@ -232,6 +232,15 @@ Testbenches
   three. The loop is now opened by a voltage source in series with sense,
   which drives only a gate, so the loop stays closed at DC and every
   operating point converges.
+* **Amplifier bench in a fallback state.** On the steered, extracted core
+  the amplifier bench's operating point failed at several corners, and the
+  transient fallback, with fb held by the 1 F capacitor of the loop break,
+  left comp at the rail and no margin was printed. The loop is now opened
+  by voltage injection between comp and fb, which drives only the input
+  gate, so the fallback lands in the running state (every run at tt and
+  ss_cold, codes 1 and 15, gives its figures). comp now also carries the
+  input gate's capacitance, as it does in the follower, which reads the
+  margin at tt, code 1, as 88.6 deg against 84.8 deg with the old break.
 * **CI time, the operating point solved twice.** The ratio bench solved
   an operating point for its guard and the AC analysis then solved its own,
   each through gmin stepping (2.9 s apiece at tt), and the THD bench solved
