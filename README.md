@@ -64,7 +64,9 @@ amplifier rows at ss_cold and tt (code 15, ref 1.2 V and the level shifts),
 two code-step runs at tt, the levels row at ss_cold, code 15 (5.80 %), and
 the start-up rows at ff_cold, -40 C (time step too small), which also leaves
 the startup_disabled fault with nothing to catch. The same benches converge
-on the schematic. Every other row of that run was met, among them offset
+on the schematic. The amplifier bench has since opened its loop by voltage
+injection, after which those amplifier runs give their figures at tt and
+ss_cold (not yet through CI). Every other row of that run was met, among them offset
 (5.79 mV), linearity (0.637 %), flatness (0.588 dB), ratio (4.72 %), power
 (106.1 uA), the zref rows (58.1 deg, 367 Ohm) and the clamp's floor,
 ceiling and load, and the converged code-step runs stayed within 0.237 % of
