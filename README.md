@@ -66,7 +66,10 @@ the start-up rows at ff_cold, -40 C (time step too small), which also leaves
 the startup_disabled fault with nothing to catch. The same benches converge
 on the schematic. The amplifier bench has since opened its loop by voltage
 injection, after which those amplifier runs give their figures at tt and
-ss_cold (not yet through CI). Every other row of that run was met, among them offset
+ss_cold (not yet through CI). `make` on a fresh clone of 52db447 builds the
+netlists and the layout but stops in the sweep at tt, whose operating point
+on the extracted core does not converge either. Every other row of that run
+was met, among them offset
 (5.79 mV), linearity (0.637 %), flatness (0.588 dB), ratio (4.72 %), power
 (106.1 uA), the zref rows (58.1 deg, 367 Ohm) and the clamp's floor,
 ceiling and load, and the converged code-step runs stayed within 0.237 % of
