@@ -36,16 +36,23 @@ rc2 c2s c2 1k
 vc3 c3s 0 {bit3*vdd}
 rc3 c3s c3 1k
 
+* DC PROBES
+* Off NMOS switches whose vds reads a node's DC voltage after the AC run, so
+* the bench needs no operating point of its own besides the AC run's. Each
+* adds a junction of about 0.2 fF and femtoamperes of leakage.
+xpcomp comp 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xprb xdut.xbias.rb 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xpref xdut.iref 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+
 .control
 set num_threads=1
-op
-let vrb = v(xdut.xbias.rb)
-let ref_v = v(xdut.iref)
+ac dec 20 0.1 1g
+let vrb = @n.xprb.nsg13_hv_nmos[vds]
+let ref_v = @n.xpref.nsg13_hv_nmos[vds]
 let alive = (vrb gt 0.1) and (vrb lt 0.4) and (ref_v gt 0.4) and (ref_v lt 1.2)
 if alive
-  let comp_v = v(comp)
+  let comp_v = @n.xpcomp.nsg13_hv_nmos[vds]
   echo "comp_v = $&comp_v"
-  ac dec 20 0.1 1g
   let loop = -v(comp) / v(fb)
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)

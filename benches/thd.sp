@@ -1,19 +1,22 @@
 * Begonia-Zero linearity: THD of the resistor current for a 100 kHz sine
-.param code=1 ref=0.8 amp_mv=60
+.param code=1 amp_mv=60
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
-* BIAS, CORE, ZERO_REF, CLAMP ON A AND THE AMPLIFIER AS THE LOAD OF IBIAS
+* BIAS, CORE, ZERO_REF, CLAMP ON A AND THE LOAD OF IBIAS
 xbias vdd 0 iref ibias izref iclamp ilogic bias
 xcore vdd 0 iref c0 c1 c2 c3 a b core
 xzref vdd 0 izref zref zref zero_ref
 xclamp vdd 0 iclamp zref a clamp
-xamp vdd 0 ref ampout ampout ibias error_amp
-vref refsrc 0 {ref}
-rref refsrc ref 1k
+* ibias feeds the error amplifier only, so a copy of the amplifier's input
+* branch (its rppd and its two diode units) loads it to the same voltage. The
+* amplifier's own loops add nothing to R and cost the solver about a quarter
+* of its operating-point iterations.
+xlr ibias nbl 0 rppd w=0.5e-6 l=32e-6 m=1 b=4
+xld nbl nbl 0 0 sg13_hv_nmos w=10u l=2u m=2
 
 * CODE PINS
 vc0 c0s 0 {bit0*vdd}
@@ -35,21 +38,19 @@ rb bsrc b 100
 set num_threads=1
 set wr_singlescale
 
-* The sweep's first point serves the guard too, as 10 mV on a leaves the bias alone.
-dc va -0.01 0.01 0.02
+* One transient from the operating point, whose first point serves the guard
+* and gives Rb; the post script checks the fundamental against R/Rb of the
+* ratio table times this Rb. 2 us settle the tails and the post script takes
+* the last period.
+save all @n.xbias.xrb.nr1[ibody]
+tran 20n 12u 0 20n
 let vrb = v(xbias.rb)[0]
 let ref_v = v(iref)[0]
 let pref_vsg = v(vdd)[0] - v(xcore.pref)[0]
 let alive = (vrb gt 0.1) and (vrb lt 0.4) and (ref_v gt 0.4) and (ref_v lt 1.2) and (pref_vsg gt 0.45)
 if alive
-  let vab = v(a) - v(b)
-  let idiff = (i(vb) - i(va)) / 2
-  let r_kohm = (vab[1] - vab[0]) / (idiff[1] - idiff[0]) / 1000
-  echo "r_kohm = $&r_kohm"
-
-  * The run starts from the operating point, so 2 us settle the tails and
-  * the post script takes the last period.
-  tran 20n 12u 0 20n
+  let rb_kohm = vrb / abs(@n.xbias.xrb.nr1[ibody][0]) / 1000
+  echo "rb_kohm = $&rb_kohm"
   let vab = v(a) - v(b)
   let iab = (i(vb) - i(va)) / 2
   linearize vab iab

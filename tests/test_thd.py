@@ -102,6 +102,19 @@ def test_main_fails_without_a_run_log(tmp_path, monkeypatch):
     _, current = record({}, amplitude=0.06 / 160e3)
     np.savetxt(tmp_path / "thd.dat", np.column_stack([time, voltage, current]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CODE", "1")
     assert thd.main() == 1
-    (tmp_path / "run.log").write_text("r_kohm = 160\n")
+    # R at code 1 is R/Rb from the tt table times Rb.
+    rb_kohm = 160 / thd.read_table(thd.TABLE)[1]
+    (tmp_path / "run.log").write_text(f"rb_kohm = {rb_kohm}\n")
     assert thd.main() == 0
+
+
+def test_main_fails_without_a_code(tmp_path, monkeypatch):
+    time, voltage = record({}, amplitude=0.06)
+    _, current = record({}, amplitude=0.06 / 160e3)
+    np.savetxt(tmp_path / "thd.dat", np.column_stack([time, voltage, current]))
+    (tmp_path / "run.log").write_text("rb_kohm = 39\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_CODE", raising=False)
+    assert thd.main() == 1
