@@ -14,69 +14,86 @@ xdut vdd 0 ref comp comp c0 c1 c2 c3 compensator
 xload comp 0 cap_cmim w=36.5u l=36.5u m=1
 
 * CODE PINS
-* They start at vdd levels. The control section alters each source to the
-* high or low of every case.
-vc0 c0s 0 {bit0*vdd}
-rc0 c0s c0 1k
-vc1 c1s 0 {bit1*vdd}
-rc1 c1s c1 1k
-vc2 c2s 0 {bit2*vdd}
-rc2 c2s c2 1k
-vc3 c3s 0 {bit3*vdd}
-rc3 c3s c3 1k
+* Each pin is high times its bit plus low times its complement, so sweeping
+* vhigh and vlow walks every pin through the cases. Points of one DC sweep
+* start from the point before, so the cases share one operating point, as an
+* operating point of its own for each case fell back to ngspice's transient
+* op and landed in a state that was not settled.
+vhigh high 0 {vdd}
+vlow low 0 0
+ec0 c0h l0 high 0 {bit0}
+el0 l0 0 low 0 {1 - bit0}
+rc0 c0h c0 1k
+ec1 c1h l1 high 0 {bit1}
+el1 l1 0 low 0 {1 - bit1}
+rc1 c1h c1 1k
+ec2 c2h l2 high 0 {bit2}
+el2 l2 0 low 0 {1 - bit2}
+rc2 c2h c2 1k
+ec3 c3h l3 high 0 {bit3}
+el3 l3 0 low 0 {1 - bit3}
+rc3 c3h c3 1k
 
 * ZERO HELD ABOUT ZREF
 * Cz is open at DC, so this source carries the resistor's current alone,
 * while zero_ref still sets the common mode.
 vsense xdut.zero xdut.zref 0
 
+.csparam supply_level={vdd}
+.csparam start_level={vdd + 0.1}
+
 .control
 set num_threads=1
+set supply = "$&supply_level"
 
-* The netlist starts at vdd levels, the first case. Every case is one DC run
-* of two points, 2 mV apart, and its running state and supply current are
-* read from those two points.
-dc vsense -1m 1m 2m
-let supply = v(vdd)[0]
-set supply = "$&supply"
-foreach pin 0 1 2 3
-  let bit = v(c{$pin}s)[0] / supply
-  set bit$pin = "$&bit"
-end
+* HIGHS
+* Two points 2 mV apart on vsense, the inner sweep, at every 0.1 V of the
+* high from vdd + 0.1 V down to 1.0 V, with the lows at 0 V. The first step
+* is thrown away: where the operating point fell back to ngspice's transient
+* op, it holds a state that is not settled, and the next step's Newton
+* iterations start from it and settle.
+dc vsense -1m 1m 2m vhigh $&start_level 1.0 -0.1
+set highs_plot = $curplot
+let last = length(v(vdd)) / 2 - 1
+let at_1v2 = floor((start_level - 1.2) / 0.1 + 0.5)
+set last = "$&last"
+set at_1v2 = "$&at_1v2"
+
+* LOWS
+* Highs held at 1.0 V, lows from -0.3 V (thrown away as above) to 0 V and
+* 0.3 V. The 0 V step repeats the 1.0 V case of the highs and must give the
+* same R, so a case that landed elsewhere shows in the worst deviation.
+alter vhigh dc = 1.0
+dc vsense -1m 1m 2m vlow -0.3 0.3 0.3
+set lows_plot = $curplot
 
 * CASES
-* Highs at vdd, 1.2 V and 1.0 V with lows at 0 V, then 1.0 V against 0.3 V.
-set names = ( vdd high1v2 high1v0 low0v3 )
-set highs = ( $supply 1.2 1.0 1.0 )
-set lows = ( 0 0 0 0.3 )
+* Highs at vdd, 1.2 V and 1.0 V with lows at 0 V, the repeat, then 1.0 V
+* against 0.3 V
+set names = ( vdd high1v2 high1v0 repeat low0v3 )
+set case_plots = ( $highs_plot $highs_plot $highs_plot $lows_plot $lows_plot )
+set steps = ( 1 $at_1v2 $last 1 2 )
 set complete = 1
 set r_worst = 0
 set idd_worst = 0
-foreach case 1 2 3 4
+foreach case 1 2 3 4 5
   set name = $names[$case]
-  if $case gt 1
-    let high = $highs[$case]
-    let low = $lows[$case]
-    let level0 = $bit0 * high + (1 - $bit0) * low
-    let level1 = $bit1 * high + (1 - $bit1) * low
-    let level2 = $bit2 * high + (1 - $bit2) * low
-    let level3 = $bit3 * high + (1 - $bit3) * low
-    alter vc0 dc = $&level0
-    alter vc1 dc = $&level1
-    alter vc2 dc = $&level2
-    alter vc3 dc = $&level3
-    dc vsense -1m 1m 2m
-  end
+  setplot $case_plots[$case]
+  let first = 2 * $steps[$case]
+  let second = first + 1
+  let high_v = v(high)[first]
+  let low_v = v(low)[first]
+  echo "case $name: pins at $&high_v V high, $&low_v V low"
 
   * Running state at both points. A case that fails it prints no figure,
   * and then neither does the comparison.
-  let rb = v(xdut.xbias.rb)
-  let ref_v = v(xdut.iref)
+  let rb = v(xdut.xbias.rb)[first,second]
+  let ref_v = v(xdut.iref)[first,second]
   let bias_alive = (vecmin(rb) gt 0.1) and (vecmax(rb) lt 0.4) and (vecmin(ref_v) gt 0.4) and (vecmax(ref_v) lt 1.2)
-  let follower = vecmax(abs(v(comp) - v(ref))) lt 0.02
-  let buffer = vecmax(abs(v(xdut.zref) - v(xdut.xzref.target))) lt 0.02
-  let pref_vsg = vecmin($supply - v(xdut.xcore.pref))
-  let idd_ua = -mean(i(vdd)) * 1e6
+  let follower = vecmax(abs(v(comp)[first,second] - v(ref)[first,second])) lt 0.02
+  let buffer = vecmax(abs(v(xdut.zref)[first,second] - v(xdut.xzref.target)[first,second])) lt 0.02
+  let pref_vsg = vecmin($supply - v(xdut.xcore.pref)[first,second])
+  let idd_ua = -mean(i(vdd)[first,second]) * 1e6
   set idd = "$&idd_ua"
   if bias_alive and follower and buffer
     echo "idd_{$name}_ua = $idd"
@@ -85,7 +102,7 @@ foreach case 1 2 3 4
     set complete = 0
   end
   if bias_alive and follower and buffer and (pref_vsg gt 0.45)
-    let r_kohm = -2m / (i(vsense)[1] - i(vsense)[0]) / 1000
+    let r_kohm = -2m / (i(vsense)[second] - i(vsense)[first]) / 1000
     echo "r_{$name}_kohm = $&r_kohm"
   else
     echo "case $name: core not running, pref $&pref_vsg V below vdd, no R"

@@ -1,8 +1,6 @@
 import re
 from pathlib import Path
 
-import numpy as np
-
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -26,6 +24,10 @@ def read_figure(path, name):
 
 def read_columns(path, columns, rows):
     """Numbers as wrdata writes them, at least the given columns and rows, all finite."""
+    # Imported here, because the ratio post script runs 810 times per sign-off
+    # and reads only figures.
+    import numpy as np
+
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] < columns or data.shape[0] < rows:
         raise ValueError(f"{path}: expected {columns} columns of at least {rows} rows, got {data.shape}")

@@ -2,7 +2,10 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
+# One BLAS thread: a post script runs once per bench run, and idle BLAS
+# threads spinning would cost more CPU than the script itself.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas.runlog import read_columns  # noqa: E402
