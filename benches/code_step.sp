@@ -44,8 +44,26 @@ rc3 c3s c3 1k
 
 .control
 set num_threads=1
-save v(out) v(comp) v(xdut.zero) v(xdut.zref) v(xdut.iref) v(xdut.xbias.rb) v(xdut.xcore.kick)
-tran 5n 62u 0 20n
+save v(out) v(fb) v(ref) i(vsense) v(comp) v(xdut.zero) v(xdut.zref) v(xdut.iref) v(xdut.xbias.rb) v(xdut.xcore.kick)
+
+* OPERATING POINT
+* KLU's gmin stepping fails at some codes and corners (singular pivots on
+* resistor and source nodes), and the transient fallback leaves the buck out
+* of regulation. The run stops just after t = 0 to check that the buck is in
+* its DC state, and otherwise starts again on Sparse, which is slower.
+stop when time gt 1e-7
+tran 5n 62u 0 40n
+delete all
+let fb_error = abs(v(fb)[0] - v(ref)[0])
+let load_error = abs(i(vsense)[0] - v(out)[0] / 1.8)
+if (fb_error lt 1m) and (load_error lt 1m)
+  resume
+else
+  echo "operating point out of regulation on KLU, solved again on Sparse"
+  reset
+  option sparse
+  tran 5n 62u 0 40n
+end
 
 * SETTLED VALUES AND PEAKS
 meas tran vout_rest avg v(out) from=0 to=2u

@@ -604,10 +604,12 @@ core), 22 of the 24 runs gave:
      - 0.011 V
      - ff_cold_slowpassive, 1 and 8
 
-The two runs at tt between 7 and 8 and between 7 and 15 gave no figure:
-their operating point failed and ngspice's transient fallback left the buck
-far from regulation (vout 2.37 V) before the first edge, so the bench's
-guard printed nothing. The same benches converge on the schematic.
+The two runs at tt between 7 and 8 and between 7 and 15 gave no figure in
+that run, as the operating point failed on KLU and the transient fallback
+left the buck out of regulation. The bench now solves such a run again on
+Sparse. They give 0.045 and 0.096 % on vout, 39.8 and 48.9 mV on comp and
+0.007 V on the kick node (``signoff sim signoff/begonia.toml code_step
+--corner tt --at low=7 --at high=8,15``, extracted core).
 
 The pins must change together, as one word from the controller's register.
 A change between two running codes must never pass through code 0.

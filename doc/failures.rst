@@ -253,6 +253,23 @@ Testbenches
   2.6813 % at 120 mV on ff_cold_slowpassive). A ratio run now takes about
   4 s and a THD run about 9 s, against 10 and 17 s.
 
+* **Code-step bench out of regulation.** At tt with the low code at 7, the
+  code-step bench's operating point failed on the extracted core, and the
+  transient fallback left vout at 2.37 V, so no figure was printed. Nodesets
+  on out, fb and dump did not help. The failures come from KLU, which
+  reported singular pivots on resistor and source nodes during gmin
+  stepping: six of the fifteen codes failed at tt, and 1 TOhm on every node
+  only moved the failure from code 7 to code 1. Sparse solved codes 1 and 7
+  at all six corners, but its operating point took 13 to 138 s against
+  about 12 s on KLU. Node dump is not the cause: at tt MDC holds it about
+  0.6 V below vc at every converged code below 15. The bench now stops its
+  transient at 0.1 us, checks fb against ref and the inductor current
+  against the load, and solves again on Sparse only when the check fails.
+  The maximum step went from 20 to 40 ns, which moved the worst figure of
+  each row by under 0.1 % and any figure by at most 1.4 % (0.6 mV of comp),
+  and a run that does not fall back now takes 20 to 34 s instead of about
+  36 s.
+
 Code changes in a running buck
 ------------------------------
 
