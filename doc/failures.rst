@@ -225,6 +225,17 @@ Testbenches
   AC point reads 0.04 % below the old plus and minus 10 mV sweep at code 1,
   and the table of tt values was made again the same way.
 
+* **Start-up lost at ff_cold, -40 C.** On the extracted core the start-up
+  transient stopped 11.6 us in with a time step too small at node ref. The
+  amplifier was leaving slew there: comp came down onto ref, and its left
+  folding node fell 1.5 V from the tail in 0.2 us, because the tail carries
+  3.5 ibias against 2.5 ibias in each folding sink and the node sits at the
+  tail while the pair is fully steered. ngspice names the first free node of
+  the netlist that fails to converge, and with another node placed ahead of
+  ref it named that one, so the whole solve was lost, not ref. The run
+  passed with steps of 20 ns at most, which the bench now takes, and its
+  length went from 300 to 60 us, twice the latest settling the row allows.
+
 * **zero_ref bench latched at vdd.** With the steered core, the zero_ref
   bench's operating point failed at ss_hot and ss_hot_fastpassive, and the
   fallback transient solve, with sense held at 0 V by the 1 F capacitor of
