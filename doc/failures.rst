@@ -236,6 +236,16 @@ Testbenches
   passed with steps of 20 ns at most, which the bench now takes, and its
   length went from 300 to 60 us, twice the latest settling the row allows.
 
+* **Code sweep lost code 11 and misread code 1.** Every ac in the code sweep
+  solves its own operating point from scratch, so the order of the codes
+  does not help. At tt on the extracted core the direct solve failed at
+  codes 1, 4, 7, 11 and 14, and ngspice's transient fallback of 10 us in
+  100 ns steps aborted at code 11 and stopped short of the running state
+  elsewhere: code 1 read 182.7 kOhm against the 158.5 kOhm of the
+  compensator bench. The fallback now runs 60 us in steps of 20 ns at most,
+  and every code converges, code 1 at 158.4 kOhm. A nodeset on rb, comp,
+  zero and zref was tried first and only moved the failures to codes 8 to 12.
+
 * **zero_ref bench latched at vdd.** With the steered core, the zero_ref
   bench's operating point failed at ss_hot and ss_hot_fastpassive, and the
   fallback transient solve, with sense held at 0 V by the 1 F capacitor of
