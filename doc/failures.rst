@@ -225,9 +225,10 @@ Testbenches
   AC point reads 0.04 % below the old plus and minus 10 mV sweep at code 1,
   and the table of tt values was made again the same way.
 
-* **Start-up lost at ff_cold, -40 C.** On the extracted core the start-up
-  transient stopped 11.6 us in with a time step too small at node ref. The
-  amplifier was leaving slew there: comp came down onto ref, and its left
+* **Start-up lost at ff_cold, -40 C.** On the extracted core (`signoff sim`
+  of the start-up bench at ff_cold, code 1) the start-up transient stopped
+  11.6 us in with a time step too small at node ref. The amplifier was
+  leaving slew there: comp came down onto ref, and its left
   folding node fell 1.5 V from the tail in 0.2 us, because the tail carries
   3.5 ibias against 2.5 ibias in each folding sink and the node sits at the
   tail while the pair is fully steered. ngspice names the first free node of
@@ -244,7 +245,8 @@ Testbenches
   elsewhere: code 1 read 182.7 kOhm against the 158.5 kOhm of the
   compensator bench. The fallback now runs 60 us in steps of 20 ns at most,
   and every code converges, code 1 at 158.4 kOhm. A nodeset on rb, comp,
-  zero and zref was tried first and only moved the failures to codes 8 to 12.
+  zero and zref was tried first and only moved the failures to codes 9, 10
+  and 12. The figures are from `signoff sim` of the sweep bench at tt.
 
 * **zero_ref bench latched at vdd.** With the steered core, the zero_ref
   bench's operating point failed at ss_hot and ss_hot_fastpassive, and the
