@@ -14,13 +14,16 @@ xdut vdd 0 ref comp comp c0 c1 c2 c3 compensator
 xload comp 0 cap_cmim w=36.5u l=36.5u m=1
 
 * CODE PINS
-* Each pin is high times its bit plus low times its complement, so sweeping
-* vhigh and vlow walks every pin through the cases. Points of one DC sweep
-* start from the point before, so the cases share one operating point, as an
-* operating point of its own for each case fell back to ngspice's transient
-* op and landed in a state that was not settled.
-vhigh high 0 {vdd}
-vlow low 0 0
+* Each pin is high times its bit plus low times its complement. One swept
+* source s moves the highs from vdd down to 1.0 V and the lows from 0 up to
+* 0.3 V together, so every high is read with a low near the worst. Points of
+* one DC sweep start from the point before, which spares the cases an
+* operating point each (on KLU such solves fell back to ngspice's transient
+* op and left states that were not settled, or failed).
+vs s 0 0
+vtop high rise {vdd}
+erise rise 0 s 0 {1.0 - vdd}
+elow low 0 s 0 0.3
 ec0 c0h l0 high 0 {bit0}
 el0 l0 0 low 0 {1 - bit0}
 rc0 c0h c0 1k
@@ -39,46 +42,37 @@ rc3 c3h c3 1k
 * while zero_ref still sets the common mode.
 vsense xdut.zero xdut.zref 0
 
+* Steps of s that move the high by 0.1 V
 .csparam supply_level={vdd}
-.csparam start_level={vdd + 0.1}
+.csparam s_step={0.1 / (vdd - 1.0)}
+.csparam s_start={-0.1 / (vdd - 1.0)}
+.csparam s_stop={1.0 + 0.05 / (vdd - 1.0)}
 
 .control
 set num_threads=1
 set supply = "$&supply_level"
 
-* HIGHS
-* Two points 2 mV apart on vsense, the inner sweep, at every 0.1 V of the
-* high from vdd + 0.1 V down to 1.0 V, with the lows at 0 V. The first step
-* is thrown away: where the operating point fell back to ngspice's transient
-* op, it holds a state that is not settled, and the next step's Newton
-* iterations start from it and settle.
-dc vsense -1m 1m 2m vhigh $&start_level 1.0 -0.1
-set highs_plot = $curplot
+* SWEEP
+* Two points 2 mV apart on vsense, the inner sweep, at every step of s. The
+* first step (high at vdd + 0.1 V) is thrown away: where the operating point
+* fell back to ngspice's transient op it holds a state that is not settled,
+* and the next step's Newton iterations start from it and settle.
+dc vsense -1m 1m 2m vs $&s_start $&s_stop $&s_step
 let last = length(v(vdd)) / 2 - 1
-let at_1v2 = floor((start_level - 1.2) / 0.1 + 0.5)
+let at_1v2 = floor((supply_level - 1.2) / 0.1 + 0.5) + 1
 set last = "$&last"
 set at_1v2 = "$&at_1v2"
 
-* LOWS
-* Highs held at 1.0 V, lows from -0.3 V (thrown away as above) to 0 V and
-* 0.3 V. The 0 V step repeats the 1.0 V case of the highs and must give the
-* same R, so a case that landed elsewhere shows in the worst deviation.
-alter vhigh dc = 1.0
-dc vsense -1m 1m 2m vlow -0.3 0.3 0.3
-set lows_plot = $curplot
-
 * CASES
-* Highs at vdd, 1.2 V and 1.0 V with lows at 0 V, the repeat, then 1.0 V
-* against 0.3 V
-set names = ( vdd high1v2 high1v0 repeat low0v3 )
-set case_plots = ( $highs_plot $highs_plot $highs_plot $lows_plot $lows_plot )
-set steps = ( 1 $at_1v2 $last 1 2 )
+* vdd levels, then highs at 1.2 V and 1.0 V with the lows on their way to
+* 0.3 V
+set names = ( vdd high1v2 high1v0 )
+set steps = ( 1 $at_1v2 $last )
 set complete = 1
 set r_worst = 0
 set idd_worst = 0
-foreach case 1 2 3 4 5
+foreach case 1 2 3
   set name = $names[$case]
-  setplot $case_plots[$case]
   let first = 2 * $steps[$case]
   let second = first + 1
   let high_v = v(high)[first]
