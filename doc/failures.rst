@@ -292,6 +292,44 @@ Testbenches
   each row by under 0.1 % and any figure by at most 1.4 % (0.6 mV of comp),
   and a run that does not fall back now takes 20 to 34 s instead of about
   36 s.
+* **CI time over its budget with the steered core.** The steered core made
+  every operating point dearer: at tt, code 1, the extracted ratio run needed
+  about 1900 Newton iterations through dynamic gmin stepping (5 s of its 7),
+  the THD run solved two operating points, and the amplifier run solved one
+  for its guard and another for the AC analysis. `bash .ci/run` took 320
+  CPU-minutes. Solving part of the circuit alone showed where the iterations
+  go: the bias alone needs about 390, the bias with the core and an ideal zref
+  about 370, and adding zero_ref's loop or the amplifier's follower loop each
+  adds several hundred. The amplifier only loads ibias in the ratio, offset
+  and THD benches, so a copy of its input branch (its rppd and two diode
+  units) now loads ibias there, which gives the same R to six digits. The THD
+  bench takes its guard and Rb from the first point of its one transient and
+  checks the fundamental against R/Rb of the tt table times that Rb. The
+  amplifier bench reads Rb, iref and comp after the AC run from the vds of
+  small off NMOS probes, as ngspice keeps device operating values after an AC
+  analysis. Nodesets did not help: a nodeset on every named node converged in
+  14 iterations at the corner and code it was taken from, but from tt values
+  at ss_cold, or from code 15 values at code 1, KLU found the first
+  iteration singular at a PSP internal node and stepped gmin from 1e-2 as
+  before. The post scripts cost more than expected
+  too: numpy's import and its idle BLAS threads took 0.9 s of CPU per run, so
+  the ratio script no longer imports numpy and the others use one BLAS thread.
+
+* **Levels bench in a wrong state.** At ss_cold, code 15, the levels bench
+  read R 5.8 % high at the lower pin levels. Each case had its own DC
+  analysis, so its own operating point, and those fell back to the transient
+  solve, which left dump at 0.65 V against 0.98 V and R at 46.6 kOhm against
+  the 44.06 kOhm of the vdd levels and of the ratio bench. The cases now lie
+  on one DC sweep whose points continue from the one before: a swept source
+  moves every high from vdd to 1.0 V and every low from 0 to 0.3 V together,
+  and the first step (highs at vdd + 0.1 V) is thrown away, so a fallback
+  state at the operating point is settled by the next step's Newton
+  iterations. A second sweep for the lows, with an operating point of its
+  own, failed outright at ss_cold, code 15. Pin levels made by B sources
+  failed the first operating point at tt, code 15, where linear controlled
+  sources converge; in a B source a brace expression such as {1 - bit0} is
+  pasted in as text without parentheses, which first gave every pin the
+  wrong level.
 
 Code changes in a running buck
 ------------------------------
