@@ -20,9 +20,6 @@ vfb fbsrc 0 pwl(0 {ref - kick} {down} {ref - kick} {down + 10n} {ref + kick}
 + {up} {ref + kick} {up + 10n} {ref - kick})
 rfb fbsrc fb 1k
 
-* The step times reach the control block as node voltages.
-vdown down_at 0 {down}
-vup up_at 0 {up}
 
 * CODE PINS
 vc0 c0s 0 {bit0*vdd}
@@ -34,22 +31,23 @@ rc2 c2s c2 1k
 vc3 c3s 0 {bit3*vdd}
 rc3 c3s c3 1k
 
+* STEP TIMES FOR THE CONTROL BLOCK
+.csparam down_t={down}
+.csparam up_t={up}
+.csparam stop_t={2 * up - down}
+
 .control
 set num_threads=1
-save vdd down_at up_at comp xdut.zero xdut.zref xdut.xbias.rb xdut.iref xdut.xcore.pref
-op
-let vrb = v(xdut.xbias.rb)
-let ref_v = v(xdut.iref)
-let pref_vsg = v(vdd) - v(xdut.xcore.pref)
-let rest = abs(v(xdut.zero) - v(xdut.zref))
+save vdd comp xdut.zero xdut.zref xdut.xbias.rb xdut.iref xdut.xcore.pref
+
+* The transient's first point is the operating point, and the guard reads it.
+tran 10n $&stop_t 0 20n
+let vrb = v(xdut.xbias.rb)[0]
+let ref_v = v(xdut.iref)[0]
+let pref_vsg = v(vdd)[0] - v(xdut.xcore.pref)[0]
+let rest = abs(v(xdut.zero)[0] - v(xdut.zref)[0])
 let alive = (vrb gt 0.1) and (vrb lt 0.4) and (ref_v gt 0.4) and (ref_v lt 1.2) and (pref_vsg gt 0.45) and (rest lt 0.02)
 if alive
-  let stop_t = 2 * v(up_at) - v(down_at)
-  set stop_t = "$&stop_t"
-  tran 10n $stop_t 0 20n
-  let down_t = v(down_at)[0]
-  let up_t = v(up_at)[0]
-  let stop_t = $stop_t
   let zero_floor_v = vecmin(v(xdut.zero))
   let zero_ceiling_v = v(vdd)[0] + 0.2 - vecmax(v(xdut.zero))
   echo "zero_floor_v = $&zero_floor_v"

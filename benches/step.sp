@@ -29,15 +29,16 @@ rc3 c3s c3 1k
 .control
 set num_threads=1
 save vdd comp xdut.zero xdut.zref xdut.xbias.rb xdut.iref xdut.xcore.pref
-op
-let vrb = v(xdut.xbias.rb)
-let ref_v = v(xdut.iref)
-let pref_vsg = v(vdd) - v(xdut.xcore.pref)
+
+* The transient's first point is the operating point, and the guard reads it.
+tran 5n 21u
+let vrb = v(xdut.xbias.rb)[0]
+let ref_v = v(xdut.iref)[0]
+let pref_vsg = v(vdd)[0] - v(xdut.xcore.pref)[0]
 let alive = (vrb gt 0.1) and (vrb lt 0.4) and (ref_v gt 0.4) and (ref_v lt 1.2) and (pref_vsg gt 0.45)
 if alive
-  let zref_dc = v(xdut.zref)
+  let zref_dc = v(xdut.zref)[0]
   set zref_dc = "$&zref_dc"
-  tran 5n 21u
   let comp_swing = vecmax(v(comp)) - vecmin(v(comp))
   let zref_step_mv = vecmax(abs(v(xdut.zref) - $zref_dc)) * 1000
   let zero_high = vecmax(v(xdut.zero))
