@@ -42,32 +42,51 @@ rhigh hs h1 1k
 vlow ls 0 0
 rlow ls l1 1k
 
+* DC PROBES
+* Off NMOS switches whose vds reads a node's DC voltage after the AC run, so
+* the bench needs no operating point of its own besides the AC run's. Each
+* adds a junction of about 0.2 fF and femtoamperes of leakage.
+xprb1 xlow.xbias.rb 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xprb15 xhigh.xbias.rb 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xpiref1 xlow.iref 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xpiref15 xhigh.iref 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xppref1 xlow.xcore.pref 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xppref15 xhigh.xcore.pref 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xptaila xhigh.xcore.taila 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xptailb xhigh.xcore.tailb 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xpzero xhigh.zero 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xpzref xhigh.zref 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xpknown xknown.zref 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+.csparam supply={vdd}
+
 .control
 set num_threads=1
-op
-let supply = v(vdd)
+
+* One AC run, whose operating point the probes then read
+ac lin 1 20k 20k
 let running = 1
 let rb = vector(2)
-let rb[0] = v(xlow.xbias.rb)
-let rb[1] = v(xhigh.xbias.rb)
+let rb[0] = @n.xprb1.nsg13_hv_nmos[vds]
+let rb[1] = @n.xprb15.nsg13_hv_nmos[vds]
 let ref_v = vector(2)
-let ref_v[0] = v(xlow.iref)
-let ref_v[1] = v(xhigh.iref)
+let ref_v[0] = @n.xpiref1.nsg13_hv_nmos[vds]
+let ref_v[1] = @n.xpiref15.nsg13_hv_nmos[vds]
 let pref_vsg = vector(2)
-let pref_vsg[0] = supply - v(xlow.xcore.pref)
-let pref_vsg[1] = supply - v(xhigh.xcore.pref)
+let pref_vsg[0] = supply - @n.xppref1.nsg13_hv_nmos[vds]
+let pref_vsg[1] = supply - @n.xppref15.nsg13_hv_nmos[vds]
 if (vecmin(rb) lt 0.1) or (vecmax(rb) gt 0.4) or (vecmin(ref_v) lt 0.4) or (vecmax(ref_v) gt 1.2) or (vecmin(pref_vsg) lt 0.45)
   let running = 0
 end
 if running
   * Headroom at code 15: the lower tail node, and what the higher terminal leaves to its PMOS source.
-  let tail_a = v(xhigh.xcore.taila)
-  let tail_b = v(xhigh.xcore.tailb)
+  let tail_a = @n.xptaila.nsg13_hv_nmos[vds]
+  let tail_b = @n.xptailb.nsg13_hv_nmos[vds]
   let tail_v = (tail_a + tail_b - abs(tail_a - tail_b)) / 2
-  let top = (v(xhigh.zero) + v(xhigh.zref) + abs(v(xhigh.zero) - v(xhigh.zref))) / 2
+  let zero_dc = @n.xpzero.nsg13_hv_nmos[vds]
+  let zref_v = @n.xpzref.nsg13_hv_nmos[vds]
+  let top = (zero_dc + zref_v + abs(zero_dc - zref_v)) / 2
   let source_v = supply - top
-  let zref_v = v(xhigh.zref)
-  let known_zref = v(xknown.zref)
+  let known_zref = @n.xpknown.nsg13_hv_nmos[vds]
   let low = known_zref - 0.01
   let high = known_zref + 0.01
   set known_zref = "$&known_zref"
@@ -78,7 +97,6 @@ if running
   echo "zref_v = $&zref_v"
 
   * Cz current from the 55 mOhm series resistor inside each cap_cmim.
-  ac lin 1 20k 20k
   let icz1 = (v(xlow.zero) - v(xlow.xcz1.1) + v(xlow.zero) - v(xlow.xcz2.1) + v(xlow.zero) - v(xlow.xcz3.1) + v(xlow.zero) - v(xlow.xcz4.1)) / 0.055
   let icz15 = (v(xhigh.zero) - v(xhigh.xcz1.1) + v(xhigh.zero) - v(xhigh.xcz2.1) + v(xhigh.zero) - v(xhigh.xcz3.1) + v(xhigh.zero) - v(xhigh.xcz4.1)) / 0.055
   let iczk = (v(xknown.zero) - v(xknown.xcz1.1) + v(xknown.zero) - v(xknown.xcz2.1) + v(xknown.zero) - v(xknown.xcz3.1) + v(xknown.zero) - v(xknown.xcz4.1)) / 0.055

@@ -31,7 +31,7 @@ set num_threads=1
 save vdd comp xdut.zero xdut.zref xdut.xbias.rb xdut.iref xdut.xcore.pref
 
 * The transient's first point is the operating point, and the guard reads it.
-tran 5n 21u
+tran 5n 21u 0 20n
 let vrb = v(xdut.xbias.rb)[0]
 let ref_v = v(xdut.iref)[0]
 let pref_vsg = v(vdd)[0] - v(xdut.xcore.pref)[0]

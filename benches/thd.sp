@@ -43,7 +43,7 @@ set wr_singlescale
 * ratio table times this Rb. 2 us settle the tails and the post script takes
 * the last period.
 save all @n.xbias.xrb.nr1[ibody]
-tran 20n 12u 0 20n
+tran 20n 12u 0 40n
 let vrb = v(xbias.rb)[0]
 let ref_v = v(iref)[0]
 let pref_vsg = v(vdd)[0] - v(xcore.pref)[0]

@@ -1,16 +1,17 @@
 * Begonia-Zero zero_ref: level, output impedance and loop margin of the zref buffer on the resistor
-.param code=15 comp_v=1.0 ref=0.8
+.param code=15 comp_v=1.0
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
-* BIAS, CORE, ZERO_REF AND THE AMPLIFIER AS THE LOAD OF IBIAS
+* BIAS, CORE, ZERO_REF AND THE LOAD OF IBIAS
 xbias vdd 0 iref ibias izref iclamp ilogic bias
-xamp vdd 0 ref ampout ampout ibias error_amp
-vref refsrc 0 {ref}
-rref refsrc ref 1k
+* ibias feeds the error amplifier only, so a copy of the amplifier's input
+* branch (its rppd and its two diode units) loads it to the same voltage.
+xlr ibias nbl 0 rppd w=0.5e-6 l=32e-6 m=1 b=4
+xld nbl nbl 0 0 sg13_hv_nmos w=10u l=2u m=2
 xcore vdd 0 iref c0 c1 c2 c3 zero zref core
 xzref vdd 0 izref zref sense zero_ref
 
@@ -45,28 +46,41 @@ rc2 c2s c2 1k
 vc3 c3s 0 {bit3*vdd}
 rc3 c3s c3 1k
 
+* DC PROBES
+* Off NMOS switches whose vds reads a node's DC voltage after the AC run, so
+* the bench needs no operating point of its own besides the AC run's. Each
+* adds a junction of about 0.2 fF and femtoamperes of leakage.
+xprb xbias.rb 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xpiref iref 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xppref xcore.pref 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xptaila xcore.taila 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xptailb xcore.tailb 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xpzero zero 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+xpzref zref 0 0 0 sg13_hv_nmos w=0.3u l=0.45u
+.csparam supply={vdd}
+
 .control
 set num_threads=1
-op
-let supply = v(vdd)
-let vrb = v(xbias.rb)
-let running = (vrb gt 0.1) and (vrb lt 0.4)
-if (v(iref) lt 0.4) or (v(iref) gt 1.2) or (supply - v(xcore.pref) lt 0.45)
-  let running = 0
-end
+
+* Loop opened between zref and sense, with the resistor and Cz as the load.
+* The probes read the AC run's operating point for the guard.
+ac dec 20 10 1g
+let vrb = @n.xprb.nsg13_hv_nmos[vds]
+let iref_v = @n.xpiref.nsg13_hv_nmos[vds]
+let pref_vsg = supply - @n.xppref.nsg13_hv_nmos[vds]
+let running = (vrb gt 0.1) and (vrb lt 0.4) and (iref_v gt 0.4) and (iref_v lt 1.2) and (pref_vsg gt 0.45)
 if running
-  let zref_v = v(zref)
-  let tail_a = v(xcore.taila)
-  let tail_b = v(xcore.tailb)
+  let zref_v = @n.xpzref.nsg13_hv_nmos[vds]
+  let zero_v = @n.xpzero.nsg13_hv_nmos[vds]
+  let tail_a = @n.xptaila.nsg13_hv_nmos[vds]
+  let tail_b = @n.xptailb.nsg13_hv_nmos[vds]
   let tail_v = (tail_a + tail_b - abs(tail_a - tail_b)) / 2
-  let top = (v(zero) + v(zref) + abs(v(zero) - v(zref))) / 2
+  let top = (zero_v + zref_v + abs(zero_v - zref_v)) / 2
   let source_v = supply - top
   echo "zref_v = $&zref_v"
   echo "tail_v = $&tail_v"
   echo "source_v = $&source_v"
 
-  * Loop opened between zref and sense, with the resistor and Cz as the load.
-  ac dec 20 10 1g
   let loop = -v(zref) / v(sense)
   let loop_db = db(loop)
   let loop_deg = 180 / pi * cph(loop)

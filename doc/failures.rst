@@ -235,7 +235,8 @@ Testbenches
   the netlist that fails to converge, and with another node placed ahead of
   ref it named that one, so the whole solve was lost, not ref. The run
   passed with steps of 20 ns at most, which the bench now takes, and its
-  length went from 300 to 60 us, twice the latest settling the row allows.
+  length went from 300 to 60 us, twice the latest settling the row allows,
+  and later to 40 us, 10 us beyond it, to keep CI within its CPU time.
 
 * **Code sweep lost code 11 and misread code 1.** Every ac in the code sweep
   solves its own operating point from scratch, so the order of the codes
@@ -314,6 +315,17 @@ Testbenches
   before. The post scripts cost more than expected
   too: numpy's import and its idle BLAS threads took 0.9 s of CPU per run, so
   the ratio script no longer imports numpy and the others use one BLAS thread.
+  With these and the start-up and code-step repairs, `bash .ci/run` took 247
+  CPU-minutes, still over the 217 allowed. The compensator and zero_ref
+  benches now read their DC levels from probes after the AC run too, the
+  clamp and step benches take their guards from the first point of the
+  transient, the longest flat stretches of the start-up, clamp, step and THD
+  transients run at a larger maximum step (THD moved by 0.1 % of itself at
+  most, the clamp's settling by 1 %), the start-up transient ends 10 us after
+  the latest settling its row allows, and the DC iteration limit itl2 is 15
+  instead of 50, which lets dynamic gmin stepping give up on a failing step
+  sooner. That last change alone cut the ratio runs' CPU time by a quarter,
+  with every R/Rb of 39 runs within 0.003 % of its value before.
 
 * **Levels bench in a wrong state.** At ss_cold, code 15, the levels bench
   read R 5.8 % high at the lower pin levels. Each case had its own DC

@@ -206,10 +206,10 @@ Then:
 CI runs `.ci/run`, which installs what is missing, runs `make test` and prints
 `signoff/pending`.
 
-Begonia-Zero holds no logic: the code pins are static CMOS levels that switch
-mirror gates, and nothing is synthesised. The specification's logic checks
-(self-checking bench, Icarus reset test, OpenROAD flow and slack, and the
-logic fault) therefore do not apply.
+Begonia-Zero holds no logic: each code pin passes through an analog input
+stage to switches that steer mirror units, and nothing is synthesised. The
+specification's logic checks (self-checking bench, Icarus reset test,
+OpenROAD flow and slack, and the logic fault) therefore do not apply.
 
 ## Documents
 
