@@ -30,12 +30,28 @@ rc3 c3s c3 1k
 .control
 set num_threads=1
 save vdd xdut.xbias.rb xdut.iref xdut.xcore.vc xdut.xcore.pref xdut.xcore.vcas xdut.zref xdut.zero
-op
-let supply = v(vdd)
-let rb_end = v(xdut.xbias.rb)
-let ref_end = v(xdut.iref)
-let pref_end = supply - v(xdut.xcore.pref)
-let alive = (rb_end gt 0.1) and (rb_end lt 0.4) and (ref_end gt 0.4) and (ref_end lt 1.2) and (pref_end gt 0.45)
+
+* RUNNING STATE
+* Where KLU's gmin stepping fails, ngspice's transient fallback runs the ramp
+* from 0 V and leaves the supply at 0 V, so the operating point is solved
+* again on Sparse, which is slower.
+let alive = 0
+foreach attempt 1 2
+  if $attempt eq 2
+    if alive
+      break
+    end
+    echo "operating point not running on KLU, solved again on Sparse"
+    reset
+    option sparse
+  end
+  op
+  let supply = v(vdd)
+  let rb_end = v(xdut.xbias.rb)
+  let ref_end = v(xdut.iref)
+  let pref_end = supply - v(xdut.xcore.pref)
+  let alive = (rb_end gt 0.1) and (rb_end lt 0.4) and (ref_end gt 0.4) and (ref_end lt 1.2) and (pref_end gt 0.45)
+end
 if alive
   let vc_end = v(xdut.xcore.vc)
   let vcas_end = supply - v(xdut.xcore.vcas)

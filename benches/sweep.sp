@@ -23,11 +23,6 @@ rc3 c3s c3 1k
 
 .control
 set num_threads=1
-* Each ac solves its own operating point from scratch, and at some codes
-* only ngspice's transient fallback finds it. That fallback runs 60 us in
-* steps of 20 ns at most, long enough for the loop to settle and short
-* enough in step to carry the bias and amplifier through their start-up.
-optran 1 1 1 20n 60u 0
 op
 let supply = v(vdd)
 set supply = "$&supply"

@@ -283,7 +283,9 @@ part not built yet.
      - ``make`` on a fresh clone failed, because the core's layout was not
        built before the sweep.
      - serious
-     - ``make`` builds the layout first.
+     - ``make`` builds the layout first, and the code sweep it runs gives
+       its transient fallback 60 us in steps of 20 ns, so every code
+       converges on the extracted core (Design failures, Testbenches).
      - ``make`` and ``make test`` on a fresh clone before each landing
    * - 28
      - The ratio, THD and window benches averaged the currents of both

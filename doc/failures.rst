@@ -327,6 +327,26 @@ Testbenches
   sooner. That last change alone cut the ratio runs' CPU time by a quarter,
   with every R/Rb of 39 runs within 0.003 % of its value before.
 
+* **Clamp and start-up lost to the transient fallback.** In the CI run of
+  86e48bd, 5 of about 1300 runs fell back to ngspice's transient operating
+  point, among them the clamp bench at tt, code 1, and the start-up bench at
+  ff_cold, code 15, -40 C. KLU's gmin stepping stopped on a singular matrix
+  at node mid of the clamp (between an rppd and an rhigh terminal, which the
+  kit's r3_cmc model reaches only through its contact branches, so the node
+  has no diagonal entry for gmin to load) or at a resistor's internal node,
+  and the fallback, 10 us in 100 ns steps, left the clamp bench's bias
+  unsettled, so its guard printed nothing. 1 POhm on every node moved the
+  singular node into the amplifier's rppd and did not help. The fallback
+  now runs 60 us in steps of 20 ns at most for every bench ([spice] init),
+  and the clamp run then gives the figures of a converged run. The start-up
+  bench's supply ramps from 0 V, so its fallback solves the circuit with the
+  supply at 0 V whatever its length. It now checks the running state after
+  its operating point and solves it again on Sparse when the check fails.
+  Which runs fall back changes with every change of the netlist or its
+  options: in the CI run of 65239f5 the two code-step runs from code 7 at
+  tt, one amplifier run and one ratio run fell back, and neither the clamp
+  nor the start-up run did.
+
 * **Levels bench in a wrong state.** At ss_cold, code 15, the levels bench
   read R 5.8 % high at the lower pin levels. Each case had its own DC
   analysis, so its own operating point, and those fell back to the transient
