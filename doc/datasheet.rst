@@ -211,10 +211,11 @@ Every figure below names one of these runs.
    * - run
      - what was run
    * - CI
-     - ``bash .ci/run`` on a clean clone of commit 4832646 with an empty
-       HOME (2026-12-25, 26 minutes), which ran ``signoff run`` on
-       signoff/begonia.toml and signoff/core.toml. Verdicts SIGNOFF OPEN
-       (only the offset budget is open) and SIGNOFF PASS.
+     - ``bash .ci/run`` on a clean clone of commit 18b3580 with an empty
+       HOME (2026-12-26, 25 minutes, 181 CPU-minutes), which ran
+       ``signoff run`` on signoff/begonia.toml and signoff/core.toml.
+       Verdicts SIGNOFF OPEN (only the settling of zero at code 1 is open)
+       and SIGNOFF PASS.
    * - M
      - ``signoff sim signoff/begonia.toml model --corner
        tt,ss_hot,ss_cold,ff_cold,ss_hot_fastpassive,ff_cold_slowpassive -j 6``
@@ -246,214 +247,293 @@ them stretch rows that gate nothing.
      - where
      - source
      - run
-   * - ratio: R/Rb within 8 % of its tt value
-     - 8 %
+   * - ratio: R/Rb within 8 % of its typical-corner value, untrimmed, extracted core
+     - max 8 %
      - 4.72 %
-     - ss_hot_fastpassive, code 15, 125 C, 3.3 V
+     - ss_hot_fastpassive code=15 temp=125 vdd=3.3
      - extracted
      - CI
-   * - offset: zero-current voltage, mean and 3 sigma of 30 samples
-     - 8 mV
-     - 6.61 mV
-     - tt, code 15
+   * - offset: zero-current voltage across the resistor, mean and 3 sigma of 30 samples
+     - min -8, max 8 mV
+     - 5.79 mV
+     - tt code=15, 3sigma of 30 samples
      - extracted
      - CI
-   * - linearity: THD at 60 mV peak, 100 kHz
-     - 1 %
-     - 0.652 %
-     - ff_cold_slowpassive, code 1
+   * - linearity: THD of the current for 60 mV peak at 100 kHz across the resistor
+     - max 1 %
+     - 0.637 %
+     - ff_cold_slowpassive amp_mv=60 code=1
      - extracted
      - CI
-   * - flatness: \|Z\| within 1 dB up to 1 MHz, code 1
-     - 1 dB
-     - 0.772 dB
-     - ss_hot
+   * - flatness: \|Z\| within 1 dB of its DC value up to 1 MHz, code 1, extracted core
+     - max 1 dB
+     - 0.588 dB
+     - ss_hot code=1
      - extracted
      - CI
-   * - gain: amplifier DC gain, loaded
-     - 60 dB min
-     - 81.0 dB
-     - ff_cold, code 0
+   * - gain: error amplifier DC gain, loaded with the network and 2 pF
+     - min 60 dB
+     - 81 dB
+     - ff_cold code=0
      - extracted
      - CI
-   * - phase_margin: follower, loaded
-     - 55 deg min
-     - 76.7 deg
-     - ff_cold, code 0
+   * - phase_margin: unity-gain follower loaded with the network and 2 pF
+     - min 55 deg
+     - 81 deg
+     - ff_cold code=0
      - extracted
      - CI
-   * - startup: bias within 1 % after a 10 us ramp
-     - 20 us
-     - 6.85 us
-     - ss_hot, -40 C, 2.7 V
+   * - startup: bias within 1 % after a 10 us ramp from 0 to 2.7 V, time after the ramp
+     - max 20 us
+     - 6.88 us
+     - ss_hot temp=125 vdd=2.7
      - extracted
      - CI
    * - power: supply current at code 15
-     - 120 uA
-     - 104.2 uA
+     - max 120 uA
+     - 106 uA
+     - tt code=15
+     - extracted
+     - CI
+   * - function_typical: R at code 1 in the whole compensator
+     - min 152, max 168 kOhm
+     - 158 kOhm
      - tt
      - extracted
      - CI
-   * - function_typical: R at code 1 in the compensator
-     - 152 to 168 kOhm
-     - 158.5 kOhm
-     - tt
-     - extracted
-     - CI
-   * - function: R1/R15 in the compensator
-     - 3.5 to 4.3
-     - 3.66
+   * - function: R at code 1 over R at code 15 in the whole compensator
+     - min 3.5, max 4.3
+     - 3.67
      - ss_hot_fastpassive
      - extracted
      - CI
-   * - model: model R against the transistors, every code
-     - 3 %
-     - 0.265 %
-     - ff_cold_slowpassive, code 2, 125 C
+   * - model: behavioural model R against the transistors, every code
+     - max 3 %
+     - 0.27 %
+     - ff_cold_slowpassive
      - model and extracted
      - CI, M
-   * - linearity_120mv (stretch): THD at 120 mV peak
-     - 1 %
-     - 2.68 % (missed)
-     - ff_cold_slowpassive, code 1
+   * - linearity_120mv (stretch): THD of the current for 120 mV peak at 100 kHz
+     - max 1 %
+     - 2.66 % (missed)
+     - ff_cold_slowpassive amp_mv=120 code=1
      - extracted
      - CI
-   * - buck_loop (stretch): phase margin of the buck loop
-     - 45 deg min
+   * - buck_loop (stretch): phase margin of an averaged buck loop closed by the model
+     - min 45 deg
      - 50.7 deg
      - ss_hot_fastpassive
      - model
      - CI, M
-   * - ratio_table: R/Rb at tt against the committed table
-     - 0.2 %
-     - 0 %
-     - tt, 27 C, 3.3 V
+   * - ratio_table: R/Rb at tt, 27 C and 3.3 V against the committed table of tt values, so that a stale table fails
+     - max 0.2 %
+     - 0.0029 %
+     - tt code=1 temp=27 vdd=3.3
      - extracted
      - CI
-   * - tail headroom at code 15
-     - 0.3 V min
-     - 0.394 V
+   * - tail_headroom: lower tail node of the resistor at code 15 with the terminals at zref, the room left to the code mirror
+     - min 0.3 V
+     - 0.395 V
      - ff_cold
      - extracted
      - CI
-   * - PMOS source headroom at code 15
-     - 0.3 V min
-     - 0.505 V
+   * - source_headroom: vdd less the higher terminal at code 15, the room left to the PMOS sources
+     - min 0.3 V
+     - 0.504 V
      - ss_hot_fastpassive
      - extracted
      - CI
-   * - function bench read on a kit rppd
-     - 0.5 %
-     - 0.0002 %
+   * - known_answer: the function bench reading a kit rppd in place of the core, against that rppd's own resistance
+     - max 0.5 %
+     - 0.00021 %
      - ff_cold
      - extracted
      - CI
-   * - gain at ref 0.6 V
-     - 60 dB min
+   * - gain_ref_low: amplifier DC gain as a follower at ref 0.6 V
+     - min 60 dB
      - 78.7 dB
-     - ff_cold
+     - ff_cold code=0 ref=0.6
      - extracted
      - CI
-   * - phase margin at ref 0.6 V
-     - 55 deg min
-     - 76.7 deg
-     - ff_cold
+   * - phase_margin_ref_low: follower phase margin at ref 0.6 V
+     - min 55 deg
+     - 80.9 deg
+     - ff_cold code=0 ref=0.6
      - extracted
      - CI
-   * - gain at ref 1.2 V
-     - 60 dB min
+   * - gain_ref_high: amplifier DC gain as a follower at ref 1.2 V
+     - min 60 dB
      - 82.9 dB
-     - ss_hot
+     - ss_hot code=0 ref=1.2
      - extracted
      - CI
-   * - phase margin at ref 1.2 V
-     - 55 deg min
-     - 76.8 deg
-     - ff_cold
+   * - phase_margin_ref_high: follower phase margin at ref 1.2 V
+     - min 55 deg
+     - 81.1 deg
+     - ff_cold code=0 ref=1.2
      - extracted
      - CI
-   * - gain with comp at 0.5 V
-     - 60 dB min
+   * - gain_comp_low: amplifier DC gain with comp at 0.5 V, set by a level shift in the loop break
+     - min 60 dB
      - 75.3 dB
-     - ss_hot_fastpassive
+     - ss_hot_fastpassive code=0 shift=-0.3
      - extracted
      - CI
-   * - gain with comp at vdd - 0.5 V
-     - 60 dB min
-     - 67.0 dB
-     - ff_cold
+   * - gain_comp_high: amplifier DC gain with comp at vdd - 0.5 V, set by a level shift in the loop break
+     - min 60 dB
+     - 67 dB
+     - ff_cold code=0 top=0.5
      - extracted
      - CI
-   * - zref output impedance at 1 MHz
-     - 400 Ohm
-     - 384 Ohm
-     - ss_hot, code 1
+   * - zref_impedance: closed-loop output impedance of zero_ref at 1 MHz, with the core on it
+     - max 400 Ohm
+     - 367 Ohm
+     - ss_hot code=1
      - extracted
      - CI
-   * - zref loop phase margin
-     - 55 deg min
-     - 57.6 deg
-     - ss_hot_fastpassive, code 1
+   * - zref_phase_margin: zero_ref loop opened between zref and sense, with the core on it
+     - min 55 deg
+     - 58.1 deg
+     - ss_hot_fastpassive code=15
      - extracted
      - CI
-   * - zref move during a 1 V comp step, code 15
-     - 25 mV
-     - 3.13 mV
+   * - zref_step: largest move of zref during a 1 V step of comp, up and back down, at code 15; half of the 50 mV that the terminal window leaves above zref at ss_hot_fastpassive
+     - max 25 mV
+     - 2.81 mV
      - ss_hot
      - extracted
      - CI
-   * - offset against the 6.5 mV budget
-     - 6.5 mV
-     - 6.61 mV (missed)
-     - tt, code 15
+   * - offset_budget: zero-current voltage across the resistor against the plan's budget, mean and 3 sigma of 30 samples
+     - min -6.5, max 6.5 mV
+     - 5.79 mV
+     - tt code=15, 3sigma of 30 samples
      - extracted
      - CI
-   * - THD at 60 mV against the 0.8 % budget
-     - 0.8 %
-     - 0.652 %
-     - ff_cold_slowpassive, code 1
+   * - linearity_budget: THD for 60 mV peak at 100 kHz against the plan's budget
+     - max 0.8 %
+     - 0.637 %
+     - ff_cold_slowpassive amp_mv=60 code=1
      - extracted
      - CI
-   * - bias settling against the 8 us budget
-     - 8 us
-     - 7.35 us
-     - ss_hot, code 15, 125 C
+   * - startup_budget: latest settling of every bias node after the ramp against the plan's budget, at code 1 and at code 15, where all 95 mirror gates hang on the reference
+     - max 8 us
+     - 7.29 us
+     - ss_hot code=15 temp=125 vdd=2.7
      - extracted
      - CI
-   * - supply current against the 108 uA budget
-     - 108 uA
-     - 104.2 uA
-     - tt, code 15
+   * - power_budget: supply current at code 15 against the plan's budget
+     - max 108 uA
+     - 106 uA
+     - tt code=15
      - extracted
      - CI
-   * - current at code 0 with 60 mV across
-     - 1 nA
-     - 0.205 nA
+   * - open_code0: current through the resistor at code 0 with 60 mV across it
+     - max 1 nA
+     - 0.00216 nA
      - ss_hot_fastpassive
      - extracted
      - CI
-   * - core alone: R at code 1, terminals at 1.9 V
-     - 128 to 192 kOhm
-     - 141.5 kOhm
+   * - levels_r: R with the code pins driven at highs of 1.2 V and 1.0 V while the lows rise to between 0.26 and 0.3 V, worst deviation from R at vdd levels
+     - min -0.1, max 0.1 %
+     - -0.00066 %
+     - tt code=15
+     - extracted
+     - CI
+   * - levels_power: supply current at code 15 with the code pins at the same levels, worst deviation from the current at vdd levels
+     - min -2, max 2 uA
+     - 0 uA
+     - tt code=15
+     - extracted
+     - CI
+   * - code_step_vout: largest move of the buck's output beyond its settled value when the code steps from low to high and back while it regulates
+     - max 0.5 %
+     - 0.237 %
+     - ff_cold_slowpassive high=15 low=1
+     - extracted
+     - CI
+   * - code_step_comp: largest move of comp beyond its settled value when the code steps from low to high and back while the buck regulates
+     - max 100 mV
+     - 76.2 mV
+     - ss_hot_fastpassive high=15 low=1
+     - extracted
+     - CI
+   * - code_step_kick: highest level of the code mirror's start-up kick node during the code steps; it rests near 0 V, and the kick device conducts only above iref plus a threshold
+     - max 0.5 V
+     - 0.0114 V
+     - ff_cold_slowpassive high=8 low=7
+     - extracted
+     - CI
+   * - zero_floor: lowest zero while comp swings from the top of its range to the bottom and back as fast as the amplifier slews
+     - min -0.2 V
+     - 1.29 V
+     - ff_cold code=1
+     - extracted
+     - CI
+   * - zero_ceiling: vdd + 0.2 V less the highest zero during the same swings
+     - min 0 V
+     - 0.193 V
+     - ss_hot_fastpassive code=1
+     - extracted
+     - CI
+   * - zero_settling: settling of zero to within 1 % of zref after each swing ends, the later of the two
+     - max 10 us
+     - 16.5 us (missed)
+     - ss_hot code=1
+     - extracted
+     - CI
+   * - clamp_load_low: current of the clamp on zero held at zref - 100 mV, inside the resistor's window
+     - max 0.1 nA
+     - 0.00815 nA
+     - ss_hot
+     - extracted
+     - CI
+   * - clamp_load_high: current of the clamp on zero held at zref + 60 mV, inside the resistor's window
+     - max 0.1 nA
+     - 0.0271 nA
+     - ss_hot
+     - extracted
+     - CI
+   * - core alone: R at code 1 with the terminals at 1.9 V, the specification's 160 kOhm within the spread of the kit's rppd corners
+     - min 128, max 192 kOhm
+     - 142 kOhm
      - ff_cold
      - extracted
      - CI
-   * - core GDS: LU.b margin (own script)
-     - 0 um min
-     - 3.83 um
-     - drawn core
+   * - core alone: 20 um less the farthest distance from N+ in the substrate to a substrate tap (LU.b)
+     - min 0 um
+     - 7.33 um
+     - tt
      - layout
      - CI
-   * - core GDS: wide-metal spacing margins (own script)
-     - 0 um min
-     - 0.76 um (Metal2 to 5)
-     - drawn core
+   * - core alone: space beside Metal1 wider than 0.3 um over a run above 1 um, less 0.22 um
+     - min 0 um
+     - 1 um
+     - tt
+     - layout
+     - CI
+   * - core alone: space beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um, less 0.24 um
+     - min 0 um
+     - 0.76 um
+     - tt
+     - layout
+     - CI
+   * - core alone: space where width and run pass 10 um on Metal1 to Metal5, less 0.6 um
+     - min 0 um
+     - 1 um
+     - tt
+     - layout
+     - CI
+   * - core alone: space beside TopMetal2 wider than 5 um over a run above 50 um, less 5 um
+     - min 0 um
+     - 5 um
+     - tt
      - layout
      - CI
 
-Two rows stay open. The offset against the plan's 6.5 mV budget reads
-6.61 mV, within the specification's 8 mV (see Design failures, Offset and
-linearity). THD at 120 mV is a stretch row and reads 2.68 % at the fast, cold
+One row stays open: the settling of zero after a full comp swing reads
+16.5 us at code 1 against 10 us (Node zero clamp below, and Design failures,
+Clamp on zero). The offset now meets the plan's 6.5 mV budget as well
+(5.79 mV). THD at 120 mV is a stretch row and reads 2.66 % at the fast, cold
 corner with slow rppd, because THD grows as the square of the amplitude over
 2 I0 R and 1 % at 60 mV leaves no room for 120 mV at code 1.
 
@@ -581,8 +661,8 @@ therefore does not depend on the code, and no gate charge is taken from
 iref. The code-step bench closes the buck of Buck loop below around the
 compensator on transistors and steps all four pins on one 5 ns edge through
 1 kOhm, from a low code to a high one and back (1 and 8, 1 and 15, 7 and 8,
-7 and 15). Over the six corners (the CI run of commit e20a18d, extracted
-core), 22 of the 24 runs gave:
+7 and 15). Over the six corners (the CI run of commit 18b3580, extracted
+core), all 24 runs gave:
 
 .. list-table::
    :header-rows: 1
@@ -602,14 +682,11 @@ core), 22 of the 24 runs gave:
    * - highest level of the start-up kick node
      - 0.5 V
      - 0.011 V
-     - ff_cold_slowpassive, 1 and 8
+     - ff_cold_slowpassive, 7 and 8
 
-The two runs at tt between 7 and 8 and between 7 and 15 gave no figure in
-that run, as the operating point failed on KLU and the transient fallback
-left the buck out of regulation. The bench now solves such a run again on
-Sparse. They give 0.045 and 0.096 % on vout, 39.8 and 48.9 mV on comp and
-0.007 V on the kick node (``signoff sim signoff/begonia.toml code_step
---corner tt --at low=7 --at high=8,15``, extracted core).
+Where KLU's operating point fails and ngspice's fallback leaves the buck out
+of regulation (in that run the two runs from code 7 at tt), the bench solves
+the operating point again on Sparse.
 
 The pins must change together, as one word from the controller's register.
 A change between two running codes must never pass through code 0.
@@ -638,11 +715,10 @@ and hot, to 0.73 V, slow and cold). The stage takes 185 to 230 ns from a pin
 edge to the core at tt, equal for both edges, so the bits of one word change
 together. The levels rows (run CI) hold R at codes 1 and 15 within 0.1 % and
 the supply current at code 15 within 2 uA of their values at vdd levels,
-with highs of 1.2 V and 1.0 V and with lows of 0.3 V. In the CI run of
-commit e20a18d every case held within 0.003 % and 0.002 uA except ss_cold,
-code 15, which read 5.80 % and 0.198 uA: there the operating point at the
-lower levels failed, and the transient fallback left dump at 0.65 V against
-0.98 V at vdd levels, although every bit read high.
+with highs of 1.2 V and 1.0 V while the lows rise to between 0.26 and 0.3 V,
+all on one DC sweep that starts from vdd levels. In the CI run of commit
+18b3580 R moved by -0.00066 to 0.00055 % and the supply current by less than
+the 0.001 uA that the bench resolves.
 
 Node zero clamp
 ~~~~~~~~~~~~~~~
@@ -656,7 +732,7 @@ corners, outside the resistor's terminal window, and their growth with
 temperature follows the subthreshold slope. Inside the window the clamp
 draws 0.027 nA at most (at zref - 100 mV and + 60 mV) and adds about 7 fF
 on zero. With comp driven from the top of its range to the bottom and back
-as fast as the amplifier slews (the CI run of commit e20a18d):
+as fast as the amplifier slews (the CI run of commit 18b3580):
 
 .. list-table::
    :header-rows: 1
@@ -675,7 +751,7 @@ as fast as the amplifier slews (the CI run of commit e20a18d):
      - ss_hot_fastpassive, code 1
    * - settling of zero within 1 % of zref, code 15
      - 10 us
-     - 2.87 us
+     - 2.85 us
      - ff_cold_slowpassive
    * - settling of zero within 1 % of zref, code 1
      - 10 us
@@ -866,7 +942,7 @@ failures included:
   model at tt and ff_cold_slowpassive, codes 1, 4, 8 and 15. At code 1 the
   model reads 0.45 % at 60 mV and 1.58 % at 120 mV at tt, against 0.39 % and
   1.56 % on the transistors (run D), and 0.75 % and 2.53 % at
-  ff_cold_slowpassive, against the transistors' 0.65 % and 2.68 % (run CI).
+  ff_cold_slowpassive, against the transistors' 0.64 % and 2.66 % (run CI).
 * ``make load-step``: the buck load step above, at tt, ss_hot and ff_cold.
 * ``make zero-settling``: the large-signal table above, at tt, ss_hot and
   ff_cold.

@@ -297,10 +297,10 @@ Testbenches
   every operating point dearer: at tt, code 1, the extracted ratio run needed
   about 1900 Newton iterations through dynamic gmin stepping (5 s of its 7),
   the THD run solved two operating points, and the amplifier run solved one
-  for its guard and another for the AC analysis. `bash .ci/run` took 320
-  CPU-minutes. Solving part of the circuit alone showed where the iterations
-  go: the bias alone needs about 390, the bias with the core and an ideal zref
-  about 370, and adding zero_ref's loop or the amplifier's follower loop each
+  for its guard and another for the AC analysis. `bash .ci/run` on a clean
+  clone of e20a18d took 320 CPU-minutes. Solving part of the circuit alone
+  showed where the iterations go: the bias alone needs about 390, the bias
+  with the core and an ideal zref about 370, and adding zero_ref's loop or the amplifier's follower loop each
   adds several hundred. The amplifier only loads ibias in the ratio, offset
   and THD benches, so a copy of its input branch (its rppd and two diode
   units) now loads ibias there, which gives the same R to six digits. The THD
@@ -315,8 +315,8 @@ Testbenches
   before. The post scripts cost more than expected
   too: numpy's import and its idle BLAS threads took 0.9 s of CPU per run, so
   the ratio script no longer imports numpy and the others use one BLAS thread.
-  With these and the start-up and code-step repairs, `bash .ci/run` took 247
-  CPU-minutes, still over the 217 allowed. The compensator and zero_ref
+  With these and the start-up and code-step repairs, `bash .ci/run` on a
+  clean clone of 65239f5 took 247 CPU-minutes, still over the 217 allowed. The compensator and zero_ref
   benches now read their DC levels from probes after the AC run too, the
   clamp and step benches take their guards from the first point of the
   transient, the longest flat stretches of the start-up, clamp, step and THD
@@ -325,7 +325,8 @@ Testbenches
   the latest settling its row allows, and the DC iteration limit itl2 is 15
   instead of 50, which lets dynamic gmin stepping give up on a failing step
   sooner. That last change alone cut the ratio runs' CPU time by a quarter,
-  with every R/Rb of 39 runs within 0.003 % of its value before.
+  with every R/Rb of 39 runs within 0.003 % of its value before. The CI
+  run of 18b3580 took 181 CPU-minutes (25 minutes on eight cores).
 
 * **Clamp and start-up lost to the transient fallback.** In the CI run of
   86e48bd, 5 of about 1300 runs fell back to ngspice's transient operating

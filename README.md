@@ -39,86 +39,75 @@ faster than the resistor's current can follow.
 
 ## Results
 
-The table is the one that `signoff run signoff/begonia.toml` wrote into
-build/signoff/begonia/spec/table.md when `bash .ci/run` ran on a clean clone
-of commit 4832646 with an empty HOME on 2026-12-25, in 26 minutes, with the
-verdict SIGNOFF OPEN. Every testbench holds the core, and signoff simulates
-the core from the extraction of its drawn layout (Magic, capacitance only)
-and the other blocks from their schematics, so the Source column says
-"extracted core" for those rows. The model rows compare the behavioural
-model, fitted at each corner by the model bench, with the extracted core
-(model) and close a buck loop around the model alone (buck_loop). The Status
-column is signoff's own wording. It says "on the schematic" for every row,
-although the run simulated the extracted core (`signoff sim` names only
-bias, error_amp and zero_ref as schematics). The first rows are the
-specification's, the rest are the project's own. doc/datasheet.rst lists
-every row with its source and run.
-
-The present tree has not yet passed CI. A run of `time bash .ci/run` on a
-clean clone of commit e20a18d with an empty HOME (2026-12-26, 42.7 minutes,
-320 CPU-minutes against the 220 that CI allows) ended SIGNOFF FAIL on
-signoff/begonia.toml, before signoff/core.toml ran. On the extracted core
-several operating points fail and ngspice's transient fallback leaves the
-circuit in a wrong state, so these runs gave no figure or a wrong one: the
-amplifier rows at ss_cold and tt (code 15, ref 1.2 V and the level shifts),
-two code-step runs at tt, the levels row at ss_cold, code 15 (5.80 %), and
-the start-up rows at ff_cold, -40 C (time step too small), which also leaves
-the startup_disabled fault with nothing to catch. The same benches converge
-on the schematic. The amplifier bench has since opened its loop by voltage
-injection, after which those amplifier runs give their figures at tt and
-ss_cold (not yet through CI). `make` on a fresh clone of 52db447 builds the
-netlists and the layout but stops in the sweep at tt, whose operating point
-on the extracted core does not converge either. Every other row of that run
-was met, among them offset
-(5.79 mV), linearity (0.637 %), flatness (0.588 dB), ratio (4.72 %), power
-(106.1 uA), the zref rows (58.1 deg, 367 Ohm) and the clamp's floor,
-ceiling and load, and the converged code-step runs stayed within 0.237 % of
-vout, 76.2 mV of comp and 0.011 V on the kick node. The table below is
-still that of the landed commit 4832646.
+The tables are the ones that `signoff run` wrote into
+build/signoff/begonia/spec/table.md and build/signoff/core/spec/table.md
+when `bash .ci/run` ran on a clean clone of commit 18b3580 with an empty
+HOME on 2026-12-26, in 25 minutes and 181 CPU-minutes (user and
+system). signoff/begonia.toml ended SIGNOFF OPEN, as the one row it missed
+stands in `signoff/pending`, and signoff/core.toml ended SIGNOFF PASS.
+Every testbench holds the core, and signoff simulates the core from the
+extraction of its drawn layout (Magic, capacitance only) and the other
+blocks from their schematics, so the Source column says "extracted core"
+for those rows. The model rows compare the behavioural model, fitted at each
+corner by the model bench, with the extracted core (model) and close a buck
+loop around the model alone (buck_loop). The Status column is signoff's own
+wording. It says "on the schematic" for every row, although the run
+simulated the extracted core (`signoff sim` names only the other blocks as
+schematics). The first rows are the specification's, the rest are the
+project's own. doc/datasheet.rst lists every row with its source and run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| R/Rb within 8 % of its typical-corner value, untrimmed, extracted core | at most 8 | 4.7155 | % | ss_hot_fastpassive code=15 temp=125 vdd=3.3 | 0 | 4.7155 | met on the schematic | extracted core |
-| zero-current voltage across the resistor, mean and 3 sigma of 30 samples | at least -8, at most 8 | 6.6058 | mV | tt code=15, 3sigma of 30 samples | -4.2513 | 6.6058 | met on the schematic | extracted core |
-| THD of the current for 60 mV peak at 100 kHz across the resistor | at most 1 | 0.65182 | % | ff_cold_slowpassive amp_mv=60 code=1 | 0.03358 | 0.65182 | met on the schematic | extracted core |
-| \|Z\| within 1 dB of its DC value up to 1 MHz, code 1, extracted core | at most 1 | 0.7724 | dB | ss_hot code=1 | 0.7724 | 0.7724 | met on the schematic | extracted core |
-| error amplifier DC gain, loaded with the network and 2 pF | at least 60 | 80.99 | dB | ff_cold code=0 | 80.99 | 81.768 | met on the schematic | extracted core |
-| unity-gain follower loaded with the network and 2 pF | at least 55 | 76.744 | deg | ff_cold code=0 | 76.744 | 100.45 | met on the schematic | extracted core |
-| bias within 1 % after a 10 us ramp from 0 to 2.7 V, time after the ramp | at most 20 | 6.8465 | us | ss_hot temp=-40 vdd=2.7 | 0.64015 | 6.8465 | met on the schematic | extracted core |
-| supply current at code 15 | at most 120 | 104.24 | uA | tt code=15 | 104.24 | 104.24 | met on the schematic | extracted core |
-| R at code 1 in the whole compensator | at least 152, at most 168 | 158.45 | kOhm | tt | 158.45 | 158.45 | met on the schematic | extracted core |
-| R at code 1 over R at code 15 in the whole compensator | at least 3.5, at most 4.3 | 3.6589 |  | ss_hot_fastpassive | 3.6589 | 4.0379 | met on the schematic | extracted core |
-| behavioural model R against the transistors, every code | at most 3 | 0.2651 | % | ff_cold_slowpassive | 0.1543 | 0.2651 | met on the schematic | model against the extracted core |
-| THD of the current for 120 mV peak at 100 kHz | at most 1 | 2.6813 | % | ff_cold_slowpassive amp_mv=120 code=1 | 0.08421 | 2.6813 | missed on the schematic (stretch) | extracted core |
+| R/Rb within 8 % of its typical-corner value, untrimmed, extracted core | at most 8 | 4.7193 | % | ss_hot_fastpassive code=15 temp=125 vdd=3.3 | 0.0008 | 4.7193 | met on the schematic | extracted core |
+| zero-current voltage across the resistor, mean and 3 sigma of 30 samples | at least -8, at most 8 | 5.792 | mV | tt code=15, 3sigma of 30 samples | -4.6344 | 5.792 | met on the schematic | extracted core |
+| THD of the current for 60 mV peak at 100 kHz across the resistor | at most 1 | 0.63726 | % | ff_cold_slowpassive amp_mv=60 code=1 | 0.04696 | 0.63726 | met on the schematic | extracted core |
+| \|Z\| within 1 dB of its DC value up to 1 MHz, code 1, extracted core | at most 1 | 0.588 | dB | ss_hot code=1 | 0.588 | 0.588 | met on the schematic | extracted core |
+| error amplifier DC gain, loaded with the network and 2 pF | at least 60 | 80.99 | dB | ff_cold code=0 | 80.99 | 81.767 | met on the schematic | extracted core |
+| unity-gain follower loaded with the network and 2 pF | at least 55 | 80.991 | deg | ff_cold code=0 | 80.991 | 104.31 | met on the schematic | extracted core |
+| bias within 1 % after a 10 us ramp from 0 to 2.7 V, time after the ramp | at most 20 | 6.8824 | us | ss_hot temp=125 vdd=2.7 | 3.693 | 6.8824 | met on the schematic | extracted core |
+| supply current at code 15 | at most 120 | 106.14 | uA | tt code=15 | 106.14 | 106.14 | met on the schematic | extracted core |
+| R at code 1 in the whole compensator | at least 152, at most 168 | 158.44 | kOhm | tt | 158.44 | 158.44 | met on the schematic | extracted core |
+| R at code 1 over R at code 15 in the whole compensator | at least 3.5, at most 4.3 | 3.6673 |  | ss_hot_fastpassive | 3.6673 | 4.0377 | met on the schematic | extracted core |
+| behavioural model R against the transistors, every code | at most 3 | 0.27 | % | ff_cold_slowpassive | 0.1464 | 0.27 | met on the schematic | model against the extracted core |
+| THD of the current for 120 mV peak at 100 kHz | at most 1 | 2.6572 | % | ff_cold_slowpassive amp_mv=120 code=1 | 0.1123 | 2.6572 | missed on the schematic (stretch) | extracted core |
 | phase margin of an averaged buck loop closed by the model | at least 45 | 50.68 | deg | ss_hot_fastpassive | 50.68 | 53.02 | met on the schematic (stretch) | model |
-| R/Rb at tt, 27 C and 3.3 V against the committed table of tt values, so that a stale table fails | at most 0.2 | 0 | % | tt code=1 temp=27 vdd=3.3 | 0 | 0 | met on the schematic | extracted core |
-| lower tail node of the resistor at code 15 with the terminals at zref, the room left to the code mirror | at least 0.3 | 0.39429 | V | ff_cold | 0.39429 | 0.50868 | met on the schematic | extracted core |
-| vdd less the higher terminal at code 15, the room left to the PMOS sources | at least 0.3 | 0.50453 | V | ss_hot_fastpassive | 0.50453 | 1.9087 | met on the schematic | extracted core |
-| the function bench reading a kit rppd in place of the core, against that rppd's own resistance | at most 0.5 | 0.00020688 | % | ff_cold | 4.7445e-05 | 0.00020688 | met on the schematic | extracted core |
-| amplifier DC gain as a follower at ref 0.6 V | at least 60 | 78.681 | dB | ff_cold code=0 ref=0.6 | 78.681 | 79.943 | met on the schematic | extracted core |
-| follower phase margin at ref 0.6 V | at least 55 | 76.711 | deg | ff_cold code=0 ref=0.6 | 76.711 | 100.44 | met on the schematic | extracted core |
-| amplifier DC gain as a follower at ref 1.2 V | at least 60 | 82.913 | dB | ss_hot code=0 ref=1.2 | 82.913 | 83.957 | met on the schematic | extracted core |
-| follower phase margin at ref 1.2 V | at least 55 | 76.796 | deg | ff_cold code=0 ref=1.2 | 76.796 | 100.5 | met on the schematic | extracted core |
-| amplifier DC gain with comp at 0.5 V, set by a level shift in the loop break | at least 60 | 75.314 | dB | ss_hot_fastpassive code=0 shift=-0.3 | 75.314 | 78.772 | met on the schematic | extracted core |
+| R/Rb at tt, 27 C and 3.3 V against the committed table of tt values, so that a stale table fails | at most 0.2 | 0.0029 | % | tt code=1 temp=27 vdd=3.3 | 0.0008 | 0.0029 | met on the schematic | extracted core |
+| lower tail node of the resistor at code 15 with the terminals at zref, the room left to the code mirror | at least 0.3 | 0.39464 | V | ff_cold | 0.39464 | 0.50928 | met on the schematic | extracted core |
+| vdd less the higher terminal at code 15, the room left to the PMOS sources | at least 0.3 | 0.50358 | V | ss_hot_fastpassive | 0.50358 | 1.9083 | met on the schematic | extracted core |
+| the function bench reading a kit rppd in place of the core, against that rppd's own resistance | at most 0.5 | 0.00020703 | % | ff_cold | 4.7111e-05 | 0.00020703 | met on the schematic | extracted core |
+| amplifier DC gain as a follower at ref 0.6 V | at least 60 | 78.681 | dB | ff_cold code=0 ref=0.6 | 78.681 | 79.944 | met on the schematic | extracted core |
+| follower phase margin at ref 0.6 V | at least 55 | 80.94 | deg | ff_cold code=0 ref=0.6 | 80.94 | 104.28 | met on the schematic | extracted core |
+| amplifier DC gain as a follower at ref 1.2 V | at least 60 | 82.911 | dB | ss_hot code=0 ref=1.2 | 82.911 | 83.955 | met on the schematic | extracted core |
+| follower phase margin at ref 1.2 V | at least 55 | 81.096 | deg | ff_cold code=0 ref=1.2 | 81.096 | 104.39 | met on the schematic | extracted core |
+| amplifier DC gain with comp at 0.5 V, set by a level shift in the loop break | at least 60 | 75.313 | dB | ss_hot_fastpassive code=0 shift=-0.3 | 75.313 | 78.772 | met on the schematic | extracted core |
 | amplifier DC gain with comp at vdd - 0.5 V, set by a level shift in the loop break | at least 60 | 67.015 | dB | ff_cold code=0 top=0.5 | 67.015 | 82.268 | met on the schematic | extracted core |
-| closed-loop output impedance of zero_ref at 1 MHz, with the core on it | at most 400 | 384.27 | Ohm | ss_hot code=1 | 208.67 | 384.27 | met on the schematic | extracted core |
-| zero_ref loop opened between zref and sense, with the core on it | at least 55 | 57.585 | deg | ss_hot_fastpassive code=1 | 57.585 | 77.018 | met on the schematic | extracted core |
-| largest move of zref during a 1 V step of comp, up and back down, at code 15; half of the 50 mV that the terminal window leaves above zref at ss_hot_fastpassive | at most 25 | 3.1271 | mV | ss_hot | 2.1211 | 3.1271 | met on the schematic | extracted core |
-| zero-current voltage across the resistor against the plan's budget, mean and 3 sigma of 30 samples | at least -6.5, at most 6.5 | 6.6058 | mV | tt code=15, 3sigma of 30 samples | -4.2513 | 6.6058 | missed on the schematic | extracted core |
-| THD for 60 mV peak at 100 kHz against the plan's budget | at most 0.8 | 0.65182 | % | ff_cold_slowpassive amp_mv=60 code=1 | 0.03358 | 0.65182 | met on the schematic | extracted core |
-| latest settling of every bias node after the ramp against the plan's budget, at code 1 and at code 15, where all 95 mirror gates hang on the reference | at most 8 | 7.3532 | us | ss_hot code=15 temp=125 vdd=2.7 | 0.64015 | 7.3532 | met on the schematic | extracted core |
-| supply current at code 15 against the plan's budget | at most 108 | 104.24 | uA | tt code=15 | 104.24 | 104.24 | met on the schematic | extracted core |
-| current through the resistor at code 0 with 60 mV across it | at most 1 | 0.20519 | nA | ss_hot_fastpassive | 4.2215e-05 | 0.20519 | met on the schematic | extracted core |
+| closed-loop output impedance of zero_ref at 1 MHz, with the core on it | at most 400 | 366.94 | Ohm | ss_hot code=1 | 198.81 | 366.94 | met on the schematic | extracted core |
+| zero_ref loop opened between zref and sense, with the core on it | at least 55 | 58.124 | deg | ss_hot_fastpassive code=15 | 58.124 | 80.811 | met on the schematic | extracted core |
+| largest move of zref during a 1 V step of comp, up and back down, at code 15; half of the 50 mV that the terminal window leaves above zref at ss_hot_fastpassive | at most 25 | 2.8125 | mV | ss_hot | 1.8613 | 2.8125 | met on the schematic | extracted core |
+| zero-current voltage across the resistor against the plan's budget, mean and 3 sigma of 30 samples | at least -6.5, at most 6.5 | 5.792 | mV | tt code=15, 3sigma of 30 samples | -4.6344 | 5.792 | met on the schematic | extracted core |
+| THD for 60 mV peak at 100 kHz against the plan's budget | at most 0.8 | 0.63726 | % | ff_cold_slowpassive amp_mv=60 code=1 | 0.04696 | 0.63726 | met on the schematic | extracted core |
+| latest settling of every bias node after the ramp against the plan's budget, at code 1 and at code 15, where all 95 mirror gates hang on the reference | at most 8 | 7.2863 | us | ss_hot code=15 temp=125 vdd=2.7 | 3.693 | 7.2863 | met on the schematic | extracted core |
+| supply current at code 15 against the plan's budget | at most 108 | 106.14 | uA | tt code=15 | 106.14 | 106.14 | met on the schematic | extracted core |
+| current through the resistor at code 0 with 60 mV across it | at most 1 | 0.0021604 | nA | ss_hot_fastpassive | 1.059e-05 | 0.0021604 | met on the schematic | extracted core |
+| R with the code pins driven at highs of 1.2 V and 1.0 V while the lows rise to between 0.26 and 0.3 V, worst deviation from R at vdd levels | at least -0.1, at most 0.1 | -0.00066314 | % | tt code=15 | -0.00066314 | 0.00055256 | met on the schematic | extracted core |
+| supply current at code 15 with the code pins at the same levels, worst deviation from the current at vdd levels | at least -2, at most 2 | 0 | uA | tt code=15 | 0 | 0 | met on the schematic | extracted core |
+| largest move of the buck's output beyond its settled value when the code steps from low to high and back while it regulates | at most 0.5 | 0.2375 | % | ff_cold_slowpassive high=15 low=1 | 0.017451 | 0.2375 | met on the schematic | extracted core |
+| largest move of comp beyond its settled value when the code steps from low to high and back while the buck regulates | at most 100 | 76.166 | mV | ss_hot_fastpassive high=15 low=1 | 15.661 | 76.166 | met on the schematic | extracted core |
+| highest level of the code mirror's start-up kick node during the code steps; it rests near 0 V, and the kick device conducts only above iref plus a threshold | at most 0.5 | 0.011391 | V | ff_cold_slowpassive high=8 low=7 | 0.0041032 | 0.011391 | met on the schematic | extracted core |
+| lowest zero while comp swings from the top of its range to the bottom and back as fast as the amplifier slews | at least -0.2 | 1.2909 | V | ff_cold code=1 | 1.2909 | 1.9661 | met on the schematic | extracted core |
+| vdd + 0.2 V less the highest zero during the same swings | at least 0 | 0.19332 | V | ss_hot_fastpassive code=1 | 0.19332 | 1.9385 | met on the schematic | extracted core |
+| settling of zero to within 1 % of zref after each swing ends, the later of the two | at most 10 | 16.472 | us | ss_hot code=1 | 1.8864 | 16.472 | missed on the schematic | extracted core |
+| current of the clamp on zero held at zref - 100 mV, inside the resistor's window | at most 0.1 | 0.0081481 | nA | ss_hot | 0.00029823 | 0.0081481 | met on the schematic | extracted core |
+| current of the clamp on zero held at zref + 60 mV, inside the resistor's window | at most 0.1 | 0.027058 | nA | ss_hot | 0.0029068 | 0.027058 | met on the schematic | extracted core |
 
 The drawn core alone is judged by `signoff run signoff/core.toml` in the same
-CI run, with the verdict SIGNOFF PASS: zero DRC errors in the kit's deck, an
-LVS match, a core area of 229,790 um2, the planted layout fault caught, and
-these rows, on the extracted core and on its GDS:
+CI run: zero DRC errors in the kit's deck, an LVS match, the planted layout
+fault caught, and these rows, on the extracted core and on its GDS:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| R at code 1 with the terminals at 1.9 V, the specification's 160 kOhm within the spread of the kit's rppd corners | at least 128, at most 192 | 141.54 | kOhm | ff_cold | 141.54 | 176.49 | met |
-| 20 um less the farthest distance from N+ in the substrate to a substrate tap (LU.b) | at least 0 | 3.825 | um | tt | 3.825 | 3.825 | met |
+| R at code 1 with the terminals at 1.9 V, the specification's 160 kOhm within the spread of the kit's rppd corners | at least 128, at most 192 | 141.54 | kOhm | ff_cold | 141.54 | 176.52 | met |
+| 20 um less the farthest distance from N+ in the substrate to a substrate tap (LU.b) | at least 0 | 7.325 | um | tt | 7.325 | 7.325 | met |
 | space beside Metal1 wider than 0.3 um over a run above 1 um, less 0.22 um | at least 0 | 1 | um | tt | 1 | 1 | met |
 | space beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um, less 0.24 um | at least 0 | 0.76 | um | tt | 0.76 | 0.76 | met |
 | space where width and run pass 10 um on Metal1 to Metal5, less 0.6 um | at least 0 | 1 | um | tt | 1 | 1 | met |
@@ -132,12 +121,12 @@ ff_cold_slowpassive (3.6 V, -40 C, fast transistors and slow passives, the
 least linear pairs). The ratio row also runs at -40, 27 and 125 C and at
 2.7, 3.3 and 3.6 V on each corner, and the start-up rows at both
 temperature ends at 2.7 V. What is not met stands in `signoff/pending`,
-which CI prints: only the offset against the plan's 6.5 mV budget (6.61 mV,
-within the specification's 8 mV). The stretch row of THD at 120 mV is missed
-(2.68 %) and gates nothing. Both planted circuit faults are caught in the
-same run: startup_disabled by the start-up row, and unit_weight (one unit
-short on bit 2 of both tails) by the model row, at 6.49 to 6.64 % over the
-six corners.
+which CI prints: the settling of node zero after a full comp swing at code
+1, and the parts of the plan not built yet. The stretch row of THD at 120 mV
+is missed (2.66 %) and gates nothing. Both planted circuit faults are caught
+in the same run: startup_disabled by the start-up row, and unit_weight (one
+unit short on bit 2 of both tails) by the model row, at 6.49 to 6.64 % over
+the six corners.
 
 ## Blocks
 
