@@ -28,7 +28,7 @@ Floating resistor
   2.12 V on the slow hot corner. Judged by an output conductance of 10 nS
   instead, the cascode was widened from 40 to 100 um.
 * **PMOS offset term.** With 160 um2 source units the PMOS mismatch alone gave
-  2.1 mV sigma and 8.0 mV for |mean| + 3 sigma at code 8. Units of 507 um2
+  2.1 mV sigma and 8.0 mV for \|mean\| + 3 sigma at code 8. Units of 507 um2
   fixed it.
 * **Unequal pair devices.** A pair with unequal devices, tried for linearity,
   raised the THD at code 1 to 0.93 to 1.2 %, so both pairs stay equal.
@@ -69,7 +69,7 @@ split between Rs and 1/gm) and lowered the mirror error by structure. Every
 NMOS mirror unit is now 10/10 um on its own 200 kOhm rppd, about 0.13 V of
 degeneration at tt, which cuts each unit's current error by about 2.6. The
 code bits switch the unit gates, so the tails lose their cascodes and the
-switches carry no current. The attempts at offset, each |mean| + 3 sigma of
+switches carry no current. The attempts at offset, each \|mean\| + 3 sigma of
 30 samples at tt, worst of codes 1, 8 and 15, with the terminals at 2.0 V:
 
 #. Degenerated, gate-switched units at iref/3: 10.31 mV. The pref units sat
@@ -424,7 +424,7 @@ Code changes in a running buck
 * **Offset samples.** The 30 fixed-seed samples are one draw of every
   device's mismatch, and any added device moves the draw. Over 80 other
   seeds the landed core and the steered core both give 1.9 to 2.0 mV sigma
-  and |mean| + 3 sigma of 6.1 to 6.4 mV at code 15, while the fixed 30
+  and \|mean\| + 3 sigma of 6.1 to 6.4 mV at code 15, while the fixed 30
   samples of one netlist read 8.3 mV. A 24 mV gap between the follower's
   level and vcas added 0.2 mV of systematic offset, which an exact-density
   replica removed.
