@@ -2,6 +2,7 @@
 .param code=1
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
+.include spice/ibias_load.spice
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -11,12 +12,7 @@ xbias vdd 0 iref ibias izref iclamp ilogic bias
 xcore vdd 0 iref c0 c1 c2 c3 a b core
 xzref vdd 0 izref zref zref zero_ref
 xclamp vdd 0 iclamp zref a clamp
-* ibias feeds the error amplifier only, so a copy of the amplifier's input
-* branch (its rppd and its two diode units) loads it to the same voltage. The
-* amplifier's own loops add nothing to R and cost the solver about a quarter
-* of its operating-point iterations.
-xlr ibias nbl 0 rppd w=0.5e-6 l=32e-6 m=1 b=4
-xld nbl nbl 0 0 sg13_hv_nmos w=10u l=2u m=2
+xibias ibias 0 ibias_load
 
 * CODE PINS
 vc0 c0s 0 {bit0*vdd}
