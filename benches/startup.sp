@@ -62,9 +62,10 @@ if alive
     set $node = "$&level"
   end
   * The latest settling allowed ends 30 us in, and the run goes on for 10 us
-  * beyond it, which shows every node staying in its band. A step of 20 ns at most carries the amplifier's exit
-  * from slew at the end of the ramp, where its folding node falls by 1.5 V in
-  * 0.2 us. At 50 ns steps ngspice lost convergence there at ff_cold, -40 C.
+  * beyond it, which shows every node staying in its band. A step of 20 ns at
+  * most carries the amplifier's exit from slew at the end of the ramp, where
+  * its folding node falls by 1.5 V in 0.2 us. At 50 ns steps ngspice lost
+  * convergence there at ff_cold, -40 C.
   tran 20n 40u 0 20n uic
   wrdata startup.dat v(vdd) v(xdut.xbias.rb) v(xdut.iref) v(xdut.xcore.vc) v(xdut.xcore.pref) v(xdut.xcore.vcas) v(xdut.zref)
 
