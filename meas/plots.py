@@ -31,7 +31,7 @@ THD_ROWS = {"linearity": 60, "linearity_120mv": 120}
 CODES = range(1, 16)
 STARTUP_RAMP_US = 10
 STARTUP_WINDOW = 30e-6
-STARTUP_NODES = ("vdd", "rb", "iref", "vc", "pref", "vcas", "zref")  # in the order of the bench's wrdata
+STARTUP_NODES = ("vdd", "rb", "iref", "vc", "pref", "vcas", "zref", "nbias")  # in the order of the bench's wrdata
 
 plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3})
 
