@@ -5,13 +5,15 @@
 .include spice/compensator.spice
 
 * SUPPLY
-* A 10 us ramp from cold, then twice a fall to 0 V in 1 us, 5 us and 50 us at
-* 0 V, and a 10 us ramp back. The bias gates keep part of their charge while
-* the supply is away. Each ramp is followed by 30 us at the full supply.
-* The dc value serves the operating point, the ramp serves the transient.
+* A 10 us ramp from cold, then twice a fall to 0 V in 1 us, a time at 0 V
+* (down_short, then down_long) and a 10 us ramp back. The bias gates keep part
+* of their charge while the supply is away. Each ramp is followed by 30 us at
+* the full supply. The dc value serves the operating point, the ramp serves
+* the transient.
+.param down_short=5u down_long=50u
 .param ramp_end1=10u
-.param fall2={ramp_end1+30u} ramp_end2={fall2+1u+5u+10u}
-.param fall3={ramp_end2+30u} ramp_end3={fall3+1u+50u+10u}
+.param fall2={ramp_end1+30u} ramp_end2={fall2+1u+down_short+10u}
+.param fall3={ramp_end2+30u} ramp_end3={fall3+1u+down_long+10u}
 .param stop={ramp_end3+30u}
 .csparam ramp_end1={ramp_end1}
 .csparam ramp_end2={ramp_end2}

@@ -8,7 +8,7 @@ second reading of the plan added cases 9 to 11. The first cut was then read as
 a whole, with a few single runs on the schematic at ss_hot_fastpassive and
 ss_cold (cases 12 to 16), and the revised plan that answered it was read once
 more by reading and arithmetic (cases 17 to 21). Case 22 came from the first
-extraction of the drawn core. Cases 23 to 43 come from a review of the
+extraction of the drawn core. Cases 23 to 44 come from a review of the
 signed-off block, listed below in a table of their own. Each fault is listed with its
 failing case, the fix taken in the plan or the circuit, and the row or run
 that covers it. Rows are those of signoff/begonia.toml; a run named "make
@@ -402,3 +402,9 @@ part not built yet.
      - An input stage per pin, an NMOS against a load limited by the bias,
        reads any high from 1.0 V to vdd and any low up to 0.3 V.
      - rows levels_r and levels_power at every corner
+   * - 44
+     - After 5 us at 0 V nbias held 0.5 V, and the bias settled 45.8 us
+       after the ramp at ss_cold.
+     - serious
+     - Start-up pull-up gated by no bias node.
+     - rows restart and restart_code15

@@ -54,6 +54,24 @@ Bias and code mirror
   from vdd while the node is below the trip of a small sense device fixed
   it: 6.8 us at worst over codes 1 and 15, with the kick node at 4 to 21 mV
   and about 0.5 uA of pull-up current once running.
+* **Start-up after a short power-down.** With MPU gated on ncas, a supply
+  that fell to 0 V for 5 us and ramped back found nbias still at about 0.5 V,
+  because M1 in deep subthreshold at -40 C drains it only logarithmically,
+  and the ramp coupled ncas up to about 1.07 V. MPU was left with too little
+  Vsg to lift st against MDN, so at ss_cold the bias settled 45.8 us after
+  the ramp at code 15 and 45.2 us at code 1, against the start-up row's
+  20 us (33.4 us after 50 us at 0 V and 19.6 us after 500 us, code 15). These
+  came from the start-up bench run by hand on that netlist with its windows
+  lengthened to 80 us. The cold-start bench had not shown the fault, as it
+  starts with every node at 0 V. MPU's gate is now on vss and its length went
+  from 10 to 25 um, so it sources 0.09 to 0.5 uA whatever the gates hold, and
+  st stays high until M1 carries more than twice that. At ss_cold, code 15,
+  -40 C the bias now settles 7.1 to 7.6 us after the ramp for 1 to 200 us at
+  0 V (``signoff sim signoff/begonia.toml startup --corner ss_cold --at
+  code=15 --at temp=-40`` with down_short and down_long set). The pull-up
+  adds 0.26 uA at tt (106.40 uA at code 15), against the 1 to 20 nA of the
+  ncas-gated pull-up and the 0.5 to 3 uA of the shorter one gated at vss
+  before it.
 * **Dead cascode bias.** A cascoded sink under the code mirror's cascode gate
   had a second solution with vc = 0, seen at ss_cold and code 15. The sink is
   now a single device.

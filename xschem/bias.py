@@ -47,10 +47,11 @@ sheet.units("n", "M2", 4, "n2", "nbias", "rb", "2u", "4u", note="M2: four repeat
 sheet.rppd("Rb", "rb", "vss", "1e-6", "150e-6", note="Rb: 150 squares, about 38.6 kOhm at tt")
 
 # START-UP
-sheet.section("START-UP", "st is high only while nbias is low")
-sheet.pmos("MUD", "su", "su", "vdd", "0.5u", "4u", note="drops a Vsg so MPU shuts off once ncas is up")
-sheet.pmos("MPU", "st", "ncas", "su", "0.3u", "10u", note="weak pull-up, gate on ncas (0 V while the loop is off)")
-sheet.nmos("MDN", "st", "nbias", "vss", "1u", "4u", note="pulls st down as soon as nbias carries current")
+sheet.section("START-UP", "st is high while M1 carries less than twice the pull-up current")
+sheet.pmos("MUD", "su", "su", "vdd", "0.5u", "4u", note="drops a Vsg, so the pull-up current grows slowly with vdd")
+sheet.pmos("MPU", "st", "vss", "su", "0.3u", "25u",
+           note="always on at 0.09 to 0.5 uA, since a bias node on its gate can hold charge")
+sheet.nmos("MDN", "st", "nbias", "vss", "1u", "4u", note="sinks up to half of M1's current, so st stays below 50 mV when running")
 sheet.nmos("MST", "pbias", "st", "vss", "1u", "1u", note="pulls pbias down, M4 and M3 then feed M1")
 sheet.nmos("MSC", "pcas", "st", "vss", "1u", "1u", note="pulls pcas down so the PMOS cascodes conduct")
 
