@@ -73,11 +73,10 @@ window is the span around zref over which R stays within 1 % of its value at
 zref, and the margins below are the distances from zref to its edges. A
 margin of 600 mV reaches the end of the sweep.
 
-* At code 15 with slow transistors, fast rppd, 125 C and 2.7 V the window is
-  only 100 mV below and 50 mV above zref. This is the crossing with the
-  least room, where the pair drop at code 15 is largest. The ratio, THD,
-  offset and headroom rows all hold there with zref where it sits.
-* At code 1 the margins are 250 mV or more on every corner.
-* The datasheet states the terminal common-mode range from this record.
+* The record reads R from the mean of both terminals' currents, so its
+  margins overstate the window. Read from the current into zero with zref
+  held, R moves by more than 1 % inside them, at code 15 100 mV below zref on
+  ss_hot_fastpassive and 250 mV below zref at tt, and at code 1 250 mV above
+  zref on ss_hot and ss_hot_fastpassive.
 
 .. include:: records/window.rst

@@ -96,11 +96,13 @@ zref sits between 1.69 V (fast transistors, cold) and 2.19 V (slow
 transistors, hot, fast rppd), and the resistor's terminals must stay within a
 window around it. In normal operation no DC current flows through Cz, so zero
 sits at zref and only the signal (at most 2 I0 R, see below) moves it. The
-window was swept on the schematic by ``make window`` (Terminal window around
-zref, in the records): at least 100 mV below and 50 mV above zref at code 15
-on ss_hot_fastpassive, the narrowest case, and 250 mV or more on both sides
-at every other corner and code recorded. Past the window the resistor leaves
-its law but conducts no more than its limit.
+rows hold with the terminals at zref, where its buffer holds them. The record
+Terminal window around zref reads R from the mean of both terminals' currents,
+which hides current that leaves through the tails. Read from the current into
+zero with zref held, R at code 15 already moves by more than 1 % 100 mV below
+zref on ss_hot_fastpassive and 250 mV below zref at tt, so no wider terminal
+window is stated. Past the window the resistor leaves its law but conducts no
+more than its limit.
 
 Code table
 ----------
@@ -946,7 +948,8 @@ failures included:
 * ``make load-step``: the buck load step above, at tt, ss_hot and ff_cold.
 * ``make zero-settling``: the large-signal table above, at tt, ss_hot and
   ff_cold.
-* ``make window``: R against the terminal common mode around zref, on the
+* ``make window``: R against the terminal common mode around zref, from the
+  mean of both terminals' currents, which overstates the window, on the
   transistors (schematic netlists), because the model has no such term.
 * ``make crossings``: the shortest bench of each block at the crossings.
 

@@ -8,7 +8,7 @@ second reading of the plan added cases 9 to 11. The first cut was then read as
 a whole, with a few single runs on the schematic at ss_hot_fastpassive and
 ss_cold (cases 12 to 16), and the revised plan that answered it was read once
 more by reading and arithmetic (cases 17 to 21). Case 22 came from the first
-extraction of the drawn core. Cases 23 to 44 come from a review of the
+extraction of the drawn core. Cases 23 to 45 come from a review of the
 signed-off block, listed below in a table of their own. Each fault is listed with its
 failing case, the fix taken in the plan or the circuit, and the row or run
 that covers it. Rows are those of signoff/begonia.toml; a run named "make
@@ -408,3 +408,10 @@ part not built yet.
      - serious
      - Start-up pull-up gated by no bias node.
      - rows restart and restart_code15
+   * - 45
+     - The window record read R from the mean of both terminals' currents.
+       From the current into zero, R at code 15 moved by more than 1 %
+       100 mV below zref on ss_hot_fastpassive.
+     - moderate
+     - No wider window is stated.
+     - signoff/pending (bench_repairs)
