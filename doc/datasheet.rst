@@ -942,8 +942,8 @@ failures included:
 
 * ``make thd-amplitude``: THD against amplitude from 10 to 200 mV on the
   model at tt and ff_cold_slowpassive, codes 1, 4, 8 and 15. At code 1 the
-  model reads 0.45 % at 60 mV and 1.58 % at 120 mV at tt, against 0.39 % and
-  1.56 % on the transistors (run D), and 0.75 % and 2.53 % at
+  model reads 0.45 % at 60 mV and 1.58 % at 120 mV at tt, against 0.38 % and
+  1.54 % on the transistors (run D), and 0.75 % and 2.53 % at
   ff_cold_slowpassive, against the transistors' 0.64 % and 2.66 % (run CI).
 * ``make load-step``: the buck load step above, at tt, ss_hot and ff_cold.
 * ``make zero-settling``: the large-signal table above, at tt, ss_hot and
@@ -968,25 +968,28 @@ ss_hot_fastpassive, which this plot leaves out.
 
 .. image:: ratio_temp.png
 
-THD against code at tt for 60 and 120 mV peak: 0.39 % and 1.56 % at code 1,
-falling below 0.05 % and 0.11 % at code 15.
+THD against code at tt for 60 and 120 mV peak: 0.38 % and 1.54 % at code 1,
+falling to 0.053 % and 0.122 % at code 15.
 
 .. image:: thd_code.png
 
-\|Z\| against frequency at code 1. At 1 MHz it has fallen 0.77 dB at ss_hot
-and 0.63 dB at tt, from a pole near 3.4 and 3.8 MHz.
+\|Z\| against frequency at code 1. At 1 MHz it has fallen 0.59 dB at ss_hot
+and 0.49 dB at tt, from a fitted pole near 3.0 and 3.3 MHz.
 
 .. image:: z_freq.png
 
 Loop gain of the amplifier as a unity-gain follower with the network and
-2 pF, tt, code 1: 81.4 dB at DC, unity gain at 5.0 MHz, 85 deg of phase
+2 pF, tt, code 1: 81.4 dB at DC, unity gain at 4.9 MHz, 89 deg of phase
 margin.
 
 .. image:: loop_gain.png
 
-Start-up with a 10 us ramp to 2.7 V at tt, 27 C, code 1. Every judged bias
-node is within 1 % at 13.7 us, 3.7 us after the ramp ends. Node zero, which
-the start-up row does not judge, settles 23 us after the ramp.
+Start-up with 10 us ramps to 2.7 V at tt, 27 C, code 1. From cold, every
+judged bias node is within 1 % at 11.5 us, 1.5 us after the ramp ends. Node
+zero, which the start-up row does not judge, settles 14.1 us after the ramp.
+When the supply falls to 0 V in 1 us, stays there for 5 us and ramps back,
+the bias is within 1 % 6.1 us after the ramp ends (6.2 us after 50 us at
+0 V).
 
 .. image:: startup.png
 

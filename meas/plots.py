@@ -31,6 +31,8 @@ THD_ROWS = {"linearity": 60, "linearity_120mv": 120}
 CODES = range(1, 16)
 STARTUP_RAMP_US = 10
 STARTUP_WINDOW = 30e-6
+RESTART_FALL_US = 40         # the bench's first power-down: 1 us fall, 5 us at 0 V, 10 us ramp
+RESTART_RAMP_END_US = 56
 STARTUP_NODES = ("vdd", "rb", "iref", "vc", "pref", "vcas", "zref", "nbias")  # in the order of the bench's wrdata
 
 plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3})
@@ -100,9 +102,10 @@ def wrdata(path, count, rows):
 
 
 # FIGURES
-def figure(rows=1):
-    fig, axes = plt.subplots(rows, 1, figsize=(6.4, 4.2), dpi=100, sharex=True)
-    fig.subplots_adjust(left=0.12, right=0.97, top=0.92, bottom=0.21, hspace=0.1)
+def figure(rows=1, sharex=True, height=4.2):
+    fig, axes = plt.subplots(rows, 1, figsize=(6.4, height), dpi=100, sharex=sharex)
+    fig.subplots_adjust(left=0.12, right=0.97, top=0.92, bottom=0.21 * 4.2 / height,
+                        hspace=0.1 if sharex else 0.3)
     return fig, axes
 
 
@@ -239,19 +242,25 @@ def loop_gain(build, doc):
 def startup(build, doc):
     folder = run_folder(build, "startup", "tt_code_1.0_temp_27.0_vdd_2.7")
     settle = read_figure(folder / "run.log", "settle_us")
+    restart = read_figure(folder / "run.log", "restart_short_us")
     temp, vdd = operating_point(folder / "run.sp")
     time, voltage = wrdata(folder / "startup.dat", len(STARTUP_NODES), 1000)
-    shown = time <= STARTUP_WINDOW
-    fig, ax = figure()
-    for column, node in enumerate(STARTUP_NODES):
-        ax.plot(time[shown] * 1e6, voltage[shown, column], label=node)
-    settled = STARTUP_RAMP_US + settle
-    ax.axvline(settled, color="grey", linestyle=":", label=f"within 1 % at {settled:.1f} us")
-    ax.set_xlabel("time (us)")
-    ax.set_ylabel("voltage (V)")
-    ax.set_ylim(-0.1, 1.3 * vdd)
-    ax.legend(fontsize=7, ncol=4, loc="upper right")
-    title = f"Start-up, {STARTUP_RAMP_US} us ramp to {vdd:g} V, tt, {temp:g} C, code 1"
+    time_us = time * 1e6
+    fig, (cold, warm) = figure(2, sharex=False, height=6.4)
+    windows = ((cold, 0, STARTUP_WINDOW * 1e6, STARTUP_RAMP_US + settle),
+               (warm, RESTART_FALL_US - 2, RESTART_RAMP_END_US + 20, RESTART_RAMP_END_US + restart))
+    for ax, start, stop, settled in windows:
+        shown = (time_us >= start) & (time_us <= stop)
+        for column, node in enumerate(STARTUP_NODES):
+            ax.plot(time_us[shown], voltage[shown, column], label=node)
+        ax.axvline(settled, color="grey", linestyle=":", label=f"within 1 % at {settled:.1f} us")
+        ax.set_ylabel("voltage (V)")
+        ax.set_ylim(-0.1, 1.3 * vdd)
+        ax.legend(fontsize=7, ncol=5, loc="upper right")
+    cold.set_title("from cold", fontsize=8)
+    warm.set_title("after 5 us at 0 V", fontsize=8)
+    warm.set_xlabel("time (us)")
+    title = f"Start-up, {STARTUP_RAMP_US} us ramps to {vdd:g} V, tt, {temp:g} C, code 1"
     return save(fig, Path(doc) / "startup.png", title, "startup", source(build, "startup"))
 
 
