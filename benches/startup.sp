@@ -47,9 +47,12 @@ save vdd xdut.xbias.rb xdut.xbias.nbias xdut.xbias.pbias xdut.xbias.pcas xdut.xb
 + xdut.izref xdut.iclamp xdut.ilogic xdut.xcore.vc xdut.xcore.pref xdut.xcore.vcas xdut.zref xdut.zero
 
 * RUNNING STATE
-* Where KLU's gmin stepping fails, ngspice's transient fallback runs the ramp
-* from 0 V and leaves the supply at 0 V, so the operating point is solved
-* again on Sparse, which is slower.
+* The supply is held at its dc value while the operating point is solved.
+* Where gmin and source stepping fail, ngspice's transient fallback evaluates
+* the supply's waveform, which would leave it at 0 V, and with the waveform
+* held it starts the bias from a supply step instead. Where the bias is still
+* not running, the operating point is solved again on Sparse, which is
+* slower. reset restores the ramps for the transient.
 let alive = 0
 foreach attempt 1 2
   if $attempt eq 2
@@ -60,6 +63,8 @@ foreach attempt 1 2
     reset
     option sparse
   end
+  let level = @vdd[dc]
+  alter @vdd[pwl] = [ 0 $&level 1 $&level ]
   op
   let supply = v(vdd)
   let rb_end = v(xdut.xbias.rb)
@@ -85,11 +90,13 @@ if alive
     let level = $node
     set $node = "$&level"
   end
+  reset
 
-  * A step of 20 ns at most carries the amplifier's exit from slew at the end
-  * of each ramp, where its folding node falls by 1.5 V in 0.2 us. At 50 ns
-  * steps ngspice lost convergence there at ff_cold, -40 C.
-  tran 20n $&stop 0 20n uic
+  * A step of 40 ns at most carries the amplifier's exit from slew at the end
+  * of each ramp, where its folding node falls by 1.5 V in 0.2 us. Steps of
+  * 20 ns moved no settling time by more than 0.05 us, and at 50 ns ngspice
+  * once lost convergence there at ff_cold, -40 C.
+  tran 40n $&stop 0 40n uic
   wrdata startup.dat v(vdd) v(xdut.xbias.rb) v(xdut.iref) v(xdut.xcore.vc) v(xdut.xcore.pref) v(xdut.xcore.vcas) v(xdut.zref)
 + v(xdut.xbias.nbias)
 

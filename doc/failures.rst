@@ -366,6 +366,18 @@ Testbenches
   tt, one amplifier run and one ratio run fell back, and neither the clamp
   nor the start-up run did.
 
+* **Start-up bench dead on KLU and Sparse.** In the CI run of 04c50a6 the
+  start-up run at tt, code 15, -40 C printed nothing: gmin and source stepping
+  failed on KLU and again on Sparse, and each time the transient fallback
+  solved the circuit with the supply at 0 V, the value of its waveform at
+  t = 0. The bench now holds the supply's waveform at its dc value while it
+  solves the operating point, so the fallback starts the bias from a supply
+  step (rb at 0.153 V, zero within 0.05 mV of zref in that case), and reset
+  restores the ramps for the transient. The two power-downs had also made
+  this bench the dearest in CI (41 of 204 CPU-minutes), so its maximum step
+  went from 20 to 40 ns, which moved no settling time at any corner by more
+  than 0.04 us and cut its runs by about a third.
+
 * **Levels bench in a wrong state.** At ss_cold, code 15, the levels bench
   read R 5.8 % high at the lower pin levels. Each case had its own DC
   analysis, so its own operating point, and those fell back to the transient

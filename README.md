@@ -209,5 +209,6 @@ OpenROAD flow and slack, and the logic fault) therefore do not apply.
   their fixes and the rows that cover them.
 - doc/failures.rst: design failures met on the way, with cause and fix.
 - doc/crossings.rst: the crossings and the terminal window, run outside CI.
-  Its records were made on the schematic, before the core was drawn.
+  The crossings record was made with the drawn core's extraction, the window
+  record on the schematic, before the core was drawn.
 - doc/layout.rst: the drawn core, its floorplan, wiring and checks.
