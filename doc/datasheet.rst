@@ -213,8 +213,8 @@ Every figure below names one of these runs.
    * - run
      - what was run
    * - CI
-     - ``bash .ci/run`` on a clean clone of commit 18b3580 with an empty
-       HOME (2026-12-26, 25 minutes, 181 CPU-minutes), which ran
+     - ``bash .ci/run`` on a clean clone of commit 6465335 with an empty
+       HOME (2026-12-26, 27 minutes, 203 CPU-minutes), which ran
        ``signoff run`` on signoff/begonia.toml and signoff/core.toml.
        Verdicts SIGNOFF OPEN (only the settling of zero at code 1 is open)
        and SIGNOFF PASS.
@@ -287,8 +287,8 @@ them stretch rows that gate nothing.
      - CI
    * - startup: bias within 1 % after a 10 us ramp from 0 to 2.7 V, time after the ramp
      - max 20 us
-     - 6.88 us
-     - ss_hot temp=125 vdd=2.7
+     - 6.12 us
+     - ss_hot temp=-40 vdd=2.7
      - extracted
      - CI
    * - power: supply current at code 15
@@ -417,9 +417,27 @@ them stretch rows that gate nothing.
      - ff_cold_slowpassive amp_mv=60 code=1
      - extracted
      - CI
-   * - startup_budget: latest settling of every bias node after the ramp against the plan's budget, at code 1 and at code 15, where all 95 mirror gates hang on the reference
+   * - startup_budget: latest settling of every bias node after the ramp against the plan's budget, at code 1
      - max 8 us
-     - 7.29 us
+     - 6.12 us
+     - ss_hot temp=-40 vdd=2.7
+     - extracted
+     - CI
+   * - startup_budget_code15: latest settling of every bias node after the ramp against the plan's budget, at code 15, where all 95 mirror gates hang on the reference
+     - max 8 us
+     - 6.5 us
+     - ss_hot code=15 temp=125 vdd=2.7
+     - extracted
+     - CI
+   * - restart: bias within 1 % after the supply falls to 0 V in 1 us, stays there for 5 us and then for 50 us, and ramps back to 2.7 V in 10 us, later time after the ramp, code 1
+     - max 20 us
+     - 7.63 us
+     - ss_hot temp=125 vdd=2.7
+     - extracted
+     - CI
+   * - restart_code15: bias within 1 % after the supply falls to 0 V in 1 us, stays there for 5 us and then for 50 us, and ramps back to 2.7 V in 10 us, later time after the ramp, code 15
+     - max 20 us
+     - 8.14 us
      - ss_hot code=15 temp=125 vdd=2.7
      - extracted
      - CI
@@ -437,8 +455,8 @@ them stretch rows that gate nothing.
      - CI
    * - levels_r: R with the code pins driven at highs of 1.2 V and 1.0 V while the lows rise to between 0.26 and 0.3 V, worst deviation from R at vdd levels
      - min -0.1, max 0.1 %
-     - -0.00066 %
-     - tt code=15
+     - -0.0013 %
+     - ss_hot code=15
      - extracted
      - CI
    * - levels_power: supply current at code 15 with the code pins at the same levels, worst deviation from the current at vdd levels
@@ -719,7 +737,7 @@ together. The levels rows (run CI) hold R at codes 1 and 15 within 0.1 % and
 the supply current at code 15 within 2 uA of their values at vdd levels,
 with highs of 1.2 V and 1.0 V while the lows rise to between 0.26 and 0.3 V,
 all on one DC sweep that starts from vdd levels. In the CI run of commit
-18b3580 R moved by -0.00066 to 0.00055 % and the supply current by less than
+6465335 R moved by -0.0013 to 0.00095 % and the supply current by less than
 the 0.001 uA that the bench resolves.
 
 Node zero clamp

@@ -41,8 +41,8 @@ faster than the resistor's current can follow.
 
 The tables are the ones that `signoff run` wrote into
 build/signoff/begonia/spec/table.md and build/signoff/core/spec/table.md
-when `bash .ci/run` ran on a clean clone of commit 18b3580 with an empty
-HOME on 2026-12-26, in 25 minutes and 181 CPU-minutes (user and
+when `bash .ci/run` ran on a clean clone of commit 6465335 with an empty
+HOME on 2026-12-26, in 27 minutes and 203 CPU-minutes (user and
 system). signoff/begonia.toml ended SIGNOFF OPEN, as the one row it missed
 stands in `signoff/pending`, and signoff/core.toml ended SIGNOFF PASS.
 Every testbench holds the core, and signoff simulates the core from the
@@ -64,8 +64,8 @@ project's own. doc/datasheet.rst lists every row with its source and run.
 | \|Z\| within 1 dB of its DC value up to 1 MHz, code 1, extracted core | at most 1 | 0.588 | dB | ss_hot code=1 | 0.588 | 0.588 | met on the schematic | extracted core |
 | error amplifier DC gain, loaded with the network and 2 pF | at least 60 | 80.99 | dB | ff_cold code=0 | 80.99 | 81.767 | met on the schematic | extracted core |
 | unity-gain follower loaded with the network and 2 pF | at least 55 | 80.991 | deg | ff_cold code=0 | 80.991 | 104.31 | met on the schematic | extracted core |
-| bias within 1 % after a 10 us ramp from 0 to 2.7 V, time after the ramp | at most 20 | 6.8824 | us | ss_hot temp=125 vdd=2.7 | 3.693 | 6.8824 | met on the schematic | extracted core |
-| supply current at code 15 | at most 120 | 106.14 | uA | tt code=15 | 106.14 | 106.14 | met on the schematic | extracted core |
+| bias within 1 % after a 10 us ramp from 0 to 2.7 V, time after the ramp | at most 20 | 6.1158 | us | ss_hot temp=-40 vdd=2.7 | 3.3566 | 6.1158 | met on the schematic | extracted core |
+| supply current at code 15 | at most 120 | 106.4 | uA | tt code=15 | 106.4 | 106.4 | met on the schematic | extracted core |
 | R at code 1 in the whole compensator | at least 152, at most 168 | 158.44 | kOhm | tt | 158.44 | 158.44 | met on the schematic | extracted core |
 | R at code 1 over R at code 15 in the whole compensator | at least 3.5, at most 4.3 | 3.6673 |  | ss_hot_fastpassive | 3.6673 | 4.0377 | met on the schematic | extracted core |
 | behavioural model R against the transistors, every code | at most 3 | 0.27 | % | ff_cold_slowpassive | 0.1464 | 0.27 | met on the schematic | model against the extracted core |
@@ -83,13 +83,16 @@ project's own. doc/datasheet.rst lists every row with its source and run.
 | amplifier DC gain with comp at vdd - 0.5 V, set by a level shift in the loop break | at least 60 | 67.015 | dB | ff_cold code=0 top=0.5 | 67.015 | 82.268 | met on the schematic | extracted core |
 | closed-loop output impedance of zero_ref at 1 MHz, with the core on it | at most 400 | 366.94 | Ohm | ss_hot code=1 | 198.81 | 366.94 | met on the schematic | extracted core |
 | zero_ref loop opened between zref and sense, with the core on it | at least 55 | 58.124 | deg | ss_hot_fastpassive code=15 | 58.124 | 80.811 | met on the schematic | extracted core |
-| largest move of zref during a 1 V step of comp, up and back down, at code 15; half of the 50 mV that the terminal window leaves above zref at ss_hot_fastpassive | at most 25 | 2.8125 | mV | ss_hot | 1.8613 | 2.8125 | met on the schematic | extracted core |
+| largest move of zref during a 1 V step of comp, up and back down, at code 15; half of the 50 mV that the terminal window leaves above zref at ss_hot_fastpassive | at most 25 | 2.8122 | mV | ss_hot | 1.8613 | 2.8122 | met on the schematic | extracted core |
 | zero-current voltage across the resistor against the plan's budget, mean and 3 sigma of 30 samples | at least -6.5, at most 6.5 | 5.792 | mV | tt code=15, 3sigma of 30 samples | -4.6344 | 5.792 | met on the schematic | extracted core |
 | THD for 60 mV peak at 100 kHz against the plan's budget | at most 0.8 | 0.63726 | % | ff_cold_slowpassive amp_mv=60 code=1 | 0.04696 | 0.63726 | met on the schematic | extracted core |
-| latest settling of every bias node after the ramp against the plan's budget, at code 1 and at code 15, where all 95 mirror gates hang on the reference | at most 8 | 7.2863 | us | ss_hot code=15 temp=125 vdd=2.7 | 3.693 | 7.2863 | met on the schematic | extracted core |
-| supply current at code 15 against the plan's budget | at most 108 | 106.14 | uA | tt code=15 | 106.14 | 106.14 | met on the schematic | extracted core |
-| current through the resistor at code 0 with 60 mV across it | at most 1 | 0.0021604 | nA | ss_hot_fastpassive | 1.059e-05 | 0.0021604 | met on the schematic | extracted core |
-| R with the code pins driven at highs of 1.2 V and 1.0 V while the lows rise to between 0.26 and 0.3 V, worst deviation from R at vdd levels | at least -0.1, at most 0.1 | -0.00066314 | % | tt code=15 | -0.00066314 | 0.00055256 | met on the schematic | extracted core |
+| latest settling of every bias node after the ramp against the plan's budget, at code 1 | at most 8 | 6.1158 | us | ss_hot temp=-40 vdd=2.7 | 3.3566 | 6.1158 | met on the schematic | extracted core |
+| latest settling of every bias node after the ramp against the plan's budget, at code 15, where all 95 mirror gates hang on the reference | at most 8 | 6.5014 | us | ss_hot code=15 temp=125 vdd=2.7 | 1.8033 | 6.5014 | met on the schematic | extracted core |
+| bias within 1 % after the supply falls to 0 V in 1 us, stays there for 5 us and then for 50 us, and ramps back to 2.7 V in 10 us, later time after the ramp, code 1 | at most 20 | 7.6278 | us | ss_hot temp=125 vdd=2.7 | 5.1259 | 7.6278 | met on the schematic | extracted core |
+| bias within 1 % after the supply falls to 0 V in 1 us, stays there for 5 us and then for 50 us, and ramps back to 2.7 V in 10 us, later time after the ramp, code 15 | at most 20 | 8.141 | us | ss_hot code=15 temp=125 vdd=2.7 | 5.4477 | 8.141 | met on the schematic | extracted core |
+| supply current at code 15 against the plan's budget | at most 108 | 106.4 | uA | tt code=15 | 106.4 | 106.4 | met on the schematic | extracted core |
+| current through the resistor at code 0 with 60 mV across it | at most 1 | 0.0021604 | nA | ss_hot_fastpassive | 1.0589e-05 | 0.0021604 | met on the schematic | extracted core |
+| R with the code pins driven at highs of 1.2 V and 1.0 V while the lows rise to between 0.26 and 0.3 V, worst deviation from R at vdd levels | at least -0.1, at most 0.1 | -0.0012634 | % | ss_hot code=15 | -0.0012634 | 0.00095418 | met on the schematic | extracted core |
 | supply current at code 15 with the code pins at the same levels, worst deviation from the current at vdd levels | at least -2, at most 2 | 0 | uA | tt code=15 | 0 | 0 | met on the schematic | extracted core |
 | largest move of the buck's output beyond its settled value when the code steps from low to high and back while it regulates | at most 0.5 | 0.2375 | % | ff_cold_slowpassive high=15 low=1 | 0.017451 | 0.2375 | met on the schematic | extracted core |
 | largest move of comp beyond its settled value when the code steps from low to high and back while the buck regulates | at most 100 | 76.166 | mV | ss_hot_fastpassive high=15 low=1 | 15.661 | 76.166 | met on the schematic | extracted core |
