@@ -165,6 +165,10 @@ if alive
     else
       echo "outside the 1 % band 30 us after ramp $start:$outside"
     end
+    if ($start eq 1) and (vecmax((zero gt 0.01) * tail) eq 0)
+      let zero_settle_us = (vecmax((zero gt 0.01) * (time le ramp_end + 30u) * time) - ramp_end) * 1e6
+      echo "zero_settle_us = $&zero_settle_us"
+    end
     if $start gt 1
       let restarts_settled = restarts_settled and settled
       if latest gt restart_worst
@@ -174,10 +178,6 @@ if alive
   end
   if restarts_settled
     echo "restart_us = $&restart_worst"
-  end
-  if vecmax((zero gt 0.01) * (time gt ramp_end1 + 29u) * (time le ramp_end1 + 30u)) eq 0
-    let zero_settle_us = (vecmax((zero gt 0.01) * (time le ramp_end1 + 30u) * time) - ramp_end1) * 1e6
-    echo "zero_settle_us = $&zero_settle_us"
   end
 end
 .endc
